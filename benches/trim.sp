@@ -1,0 +1,42 @@
+* Trim: power-up dark at code 0, then the search at 10 uA average light
+.include cells/rx.sp
+.include benches/harness/trim_logic.inc
+
+* SUPPLY RAMP AND SEQUENCE
+vsupply vdd_source 0 pwl(0 0 200n {vdd})
+vreset rst_n_source 0 pwl(0 0 300n 0 300.1n {vdd})
+venable trim_en_source 0 pwl(0 0 450n 0 450.1n {vdd})
+vclock trim_clk_source 0 pulse(0 {vdd} 500n 100p 100p 50n 100n 7)
+ilight inp 0 pwl(0 0 400n 0 401n 10u)
+
+.control
+save v(outp) v(outn) v(vdd) v(trim_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 100p 1200n
+
+* BEFORE TRIM, DARK AT CODE 0
+let vdiff = v(outp) - v(outn)
+meas tran before_v avg vdiff from=350n to=390n
+let offset_before_mv = abs(before_v) * 1000
+echo "offset_before_mv = $&offset_before_mv"
+
+* AFTER THE SEARCH
+* The last comparator decision is at 1150 ns; the output has settled again by 1160 ns.
+meas tran after_v avg vdiff from=1160n to=1195n
+let offset_after_mv = abs(after_v) * 1000
+echo "offset_after_mv = $&offset_after_mv"
+
+meas tran supply find v(vdd) at=1190n
+meas tran done_level find v(trim_done) at=1190n
+meas tran bit5 find v(code5) at=1190n
+meas tran bit4 find v(code4) at=1190n
+meas tran bit3 find v(code3) at=1190n
+meas tran bit2 find v(code2) at=1190n
+meas tran bit1 find v(code1) at=1190n
+meas tran bit0 find v(code0) at=1190n
+let half = supply / 2
+let code = 32*(bit5 > half) + 16*(bit4 > half) + 8*(bit3 > half) + 4*(bit2 > half) + 2*(bit1 > half) + (bit0 > half)
+let trim_done = done_level > half
+echo "trim_code = $&code"
+echo "trim_done = $&trim_done"
+.endc
+.end
