@@ -1,0 +1,84 @@
+TIA loop gain in differential and common mode by Tian's probe at FBP and FBN
+
+* SUPPLY
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* BIAS STAND-IN
+* Ideal PTAT/R sources stand in for the bias cell until it lands: 40 uA at 25 C,
+* scaled by T/298.15 K and by the rppd corner through a reference resistor.
+VREF REF 0 1
+XRREF REF 0 0 rppd w=1u l=6u
+BIBP IBP VSS I = 40u*(temper+273.15)/298.15*1611*abs(i(VREF))
+BIBN VDD IBN I = 40u*(temper+273.15)/298.15*1611*abs(i(VREF))
+
+* PHOTODIODES
+IPD INP VSS dc 10u
+CPDP INP VSS 200f
+CPDN INN VSS 200f
+
+* DAC INPUT ESTIMATE
+CDACP INP VSS 20f
+CDACN INN VSS 20f
+
+* OFFSET STAGE INPUT
+* Same 60 fF per side as tia_ac
+COSP OUTP VSS 60f
+COSN OUTN VSS 60f
+
+* LOOP BREAK
+* Voltage probes in series from the gate (INP, INN) to the R_F end (FBP, FBN),
+* current probes into the gate side; both are zero at DC, so the bias is that of the closed loop.
+VPP INP FBP dc 0 ac 0
+VPN INN FBN dc 0 ac 0
+IPP 0 INP dc 0 ac 0
+IPN 0 INN dc 0 ac 0
+
+XTIA INP INN FBP FBN OUTP OUTN VDD VSS IBP IBN tia
+
+.control
+save v(INP) v(INN) v(FBP) v(FBN) i(VPP) i(VPN)
+op
+
+* DIFFERENTIAL MODE
+alter VPP acmag = 1
+alter VPN acmag = -1
+ac dec 40 1e6 100e9
+let tv_dm = -(v(FBP)-v(FBN))/(v(INP)-v(INN))
+alter VPP acmag = 0
+alter VPN acmag = 0
+alter IPP acmag = 1
+alter IPN acmag = -1
+ac dec 40 1e6 100e9
+let ip_dm = (i(VPP)-i(VPN))/2
+let ti_dm = ip_dm/(1-ip_dm)
+
+* COMMON MODE
+alter IPP acmag = 0
+alter IPN acmag = 0
+alter VPP acmag = 1
+alter VPN acmag = 1
+ac dec 40 1e6 100e9
+let tv_cm = -(v(FBP)+v(FBN))/(v(INP)+v(INN))
+alter VPP acmag = 0
+alter VPN acmag = 0
+alter IPP acmag = 1
+alter IPN acmag = 1
+ac dec 40 1e6 100e9
+let ip_cm = (i(VPP)+i(VPN))/2
+let ti_cm = ip_cm/(1-ip_cm)
+
+* TIAN COMBINATION
+* 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+let t_dm = (ac1.tv_dm*ac2.ti_dm-1)/(ac1.tv_dm+ac2.ti_dm+2)
+let t_cm = (ac3.tv_cm*ti_cm-1)/(ac3.tv_cm+ti_cm+2)
+let freq = real(frequency)
+let t_dm_re = real(t_dm)
+let t_dm_im = imag(t_dm)
+let t_cm_re = real(t_cm)
+let t_cm_im = imag(t_cm)
+set wr_singlescale
+set wr_vecnames
+wrdata tia_loop.txt freq t_dm_re t_dm_im t_cm_re t_cm_im
+.endc
+.end

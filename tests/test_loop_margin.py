@@ -1,0 +1,58 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "measure" / "loop_margin.py"
+
+
+def run(path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return result.returncode, {name: float(value) for name, value in figures.items()}
+
+
+def test_two_pole_margin():
+    # T0 = sqrt(101)*sqrt(2), poles at 100 MHz and 1 GHz: |T| = 1 at 1 GHz,
+    # PM = 180 - atan(10) - atan(1) = 50.71 deg
+    code, figures = run(CASES / "loop_two_pole.txt")
+    assert code == 0
+    assert figures["pm_dm_deg"] == pytest.approx(50.71, abs=0.3)
+    assert figures["fc_dm_ghz"] == pytest.approx(1.0, rel=0.02)
+    assert figures["pm_deg"] == pytest.approx(50.71, abs=0.3)
+
+
+def test_never_unity_reports_180_and_dc_gain():
+    code, figures = run(CASES / "loop_never_unity.txt")
+    assert code == 0
+    assert figures["pm_dm_deg"] == 180
+    assert figures["pm_cm_deg"] == 180
+    assert figures["loop_gain_dm_dc"] == pytest.approx(0.6, rel=0.01)
+    assert figures["loop_gain_cm_dc"] == pytest.approx(0.8, rel=0.01)
+    assert figures["pm_deg"] == 180
+
+
+@pytest.mark.parametrize("case, lower, higher", [("loop_dm_lower.txt", "dm", "cm"),
+                                                  ("loop_cm_lower.txt", "cm", "dm")])
+def test_lower_margin_is_picked(case, lower, higher):
+    code, figures = run(CASES / case)
+    assert code == 0
+    assert figures[f"pm_{lower}_deg"] == pytest.approx(40, abs=0.3)
+    assert figures[f"pm_{higher}_deg"] == pytest.approx(60, abs=0.3)
+    assert figures["pm_deg"] == pytest.approx(40, abs=0.3)
+
+
+def test_missing_file_fails():
+    code, figures = run(CASES / "no_such_file.txt")
+    assert code != 0
+    assert "pm_deg" not in figures
+
+
+def test_garbled_file_fails():
+    code, figures = run(CASES / "loop_garbled.txt")
+    assert code != 0
+    assert "pm_deg" not in figures
