@@ -1,0 +1,16 @@
+.subckt buffer INP INN OUTP OUTN VDD VSS IB
+
+* LOADS
+XRP VDD OUTP VSS rppd w=4u l=1.43u  ; 110 Ohm, I*R/2 = 0.11 V, output CM near VDD - 0.11 V
+XRN VDD OUTN VSS rppd w=4u l=1.43u
+
+* PAIR
+* Drains are crossed so that OUTP follows INP. L = 0.15 um lowers V_GS against the
+* shortest length, which the tail needs at slow_hot on the LA3 output common mode.
+XM1 OUTN INP TAIL VSS sg13_lv_nmos w=44u l=0.15u ng=4  ; gm/ID 10 at typ, gain about 0.5 dB at typ
+XM2 OUTP INN TAIL VSS sg13_lv_nmos w=44u l=0.15u ng=4
+
+* TAIL
+XMT TAIL IB VSS VSS sg13_lv_nmos w=1200u l=1u ng=100  ; x50, 2 mA
+XMD IB IB VSS VSS sg13_lv_nmos w=24u l=1u ng=2
+.ends

@@ -1,0 +1,15 @@
+.subckt la1 INP INN OUTP OUTN VDD VSS IB
+
+* LOADS
+XRP VDD OUTP VSS rppd w=2u l=1.19u  ; 188 Ohm, I*R/2 = 0.19 V at typ
+XRN VDD OUTN VSS rppd w=2u l=1.19u
+
+* PAIR
+* Drains are crossed so that OUTP follows INP.
+XM1 OUTN INP TAIL VSS sg13_lv_nmos w=70u l=0.13u ng=7  ; gm/ID 12 at typ, WL = 9.1 um2 for offset
+XM2 OUTP INN TAIL VSS sg13_lv_nmos w=70u l=0.13u ng=7
+
+* TAIL
+XMT TAIL IB VSS VSS sg13_lv_nmos w=800u l=1u ng=100  ; x50, 2 mA
+XMD IB IB VSS VSS sg13_lv_nmos w=16u l=1u ng=2
+.ends

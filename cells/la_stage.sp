@@ -1,0 +1,16 @@
+.subckt la_stage INP INN OUTP OUTN VDD VSS IB
+
+* LOADS
+XRP VDD OUTP VSS rppd w=2u l=2.79u  ; 397 Ohm, I*R/2 = 0.20 V at typ
+XRN VDD OUTN VSS rppd w=2u l=2.79u
+
+* PAIR
+* Drains are crossed so that OUTP follows INP. The pair is kept narrow because its
+* gate overlap (about 0.45 fF/um each side) and the Miller term set the stage's pole.
+XM1 OUTN INP TAIL VSS sg13_lv_nmos w=30u l=0.13u ng=3  ; gm/ID 11 at typ, WL = 3.9 um2
+XM2 OUTP INN TAIL VSS sg13_lv_nmos w=30u l=0.13u ng=3
+
+* TAIL
+XMT TAIL IB VSS VSS sg13_lv_nmos w=400u l=1u ng=50  ; x25, 1 mA
+XMD IB IB VSS VSS sg13_lv_nmos w=16u l=1u ng=2
+.ends
