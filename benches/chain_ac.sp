@@ -5,16 +5,18 @@
 ilight inp 0 dc 10u ac 1
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(xrx.tiap) v(xrx.tian) v(xrx.osp) v(xrx.osn) v(xrx.la1p) v(xrx.la1n) v(xrx.la2p) v(xrx.la2n) v(xrx.la3p) v(xrx.la3n)
 
 * ONE DAC STEP AT THE OUTPUT
+* A control variable carries the first offset across the new plot that the second op opens.
 op
 let offset_31 = v(outp) - v(outn)
+set offset_31 = "$&offset_31"
 alterparam code=32
 reset
 op
 let offset_32 = v(outp) - v(outn)
-let lsb_mv = abs(offset_31 - offset_32) * 1000
+let lsb_mv = abs($offset_31 - offset_32) * 1000
 echo "lsb_mv = $&lsb_mv"
 alterparam code=31
 reset
@@ -30,5 +32,19 @@ let corner_dbohm = gain_dbohm - 3
 meas ac bw when zt=corner_dbohm fall=last
 let bw_ghz = bw / 1e9
 echo "bw_ghz = $&bw_ghz"
+
+* STAGE GAINS AT 100 MHZ
+let tia_dbohm = db(v(xrx.tiap) - v(xrx.tian))
+let offset_db = db(v(xrx.osp) - v(xrx.osn)) - tia_dbohm
+let la1_db = db(v(xrx.la1p) - v(xrx.la1n)) - db(v(xrx.osp) - v(xrx.osn))
+let la2_db = db(v(xrx.la2p) - v(xrx.la2n)) - db(v(xrx.la1p) - v(xrx.la1n))
+let la3_db = db(v(xrx.la3p) - v(xrx.la3n)) - db(v(xrx.la2p) - v(xrx.la2n))
+let buffer_db = zt - db(v(xrx.la3p) - v(xrx.la3n))
+meas ac stage_tia_dbohm find tia_dbohm at=100meg
+meas ac stage_offset_db find offset_db at=100meg
+meas ac stage_la1_db find la1_db at=100meg
+meas ac stage_la2_db find la2_db at=100meg
+meas ac stage_la3_db find la3_db at=100meg
+meas ac stage_buffer_db find buffer_db at=100meg
 .endc
 .end
