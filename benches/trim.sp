@@ -3,10 +3,12 @@
 .include benches/harness/trim_logic.inc
 
 * SUPPLY RAMP AND SEQUENCE
+* TRIM_CLK runs from 100 ns, so the logic sees clock edges while RST_N is low and leaves the
+* unknown state; the eleventh and last rising edge at 1.1 us ends the search.
 vsupply vdd_source 0 pwl(0 0 200n {vdd})
-vreset rst_n_source 0 pwl(0 0 300n 0 300.1n {vdd})
+vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
 venable trim_en_source 0 pwl(0 0 450n 0 450.1n {vdd})
-vclock trim_clk_source 0 pulse(0 {vdd} 500n 100p 100p 50n 100n 7)
+vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 11)
 ilight inp 0 pwl(0 0 400n 0 401n 10u)
 
 .control
@@ -34,8 +36,8 @@ meas tran bit2 find v(code2) at=1190n
 meas tran bit1 find v(code1) at=1190n
 meas tran bit0 find v(code0) at=1190n
 let half = supply / 2
-let code = 32*(bit5 > half) + 16*(bit4 > half) + 8*(bit3 > half) + 4*(bit2 > half) + 2*(bit1 > half) + (bit0 > half)
-let trim_done = done_level > half
+let code = 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+let trim_done = done_level gt half
 echo "trim_code = $&code"
 echo "trim_done = $&trim_done"
 .endc

@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each entry is a failure met while the receiver was designed, with its cause and its fix. The run
+that showed it is named where it is a bench of the project.
+
+TIA and negative-capacitance cell
+---------------------------------
+
+Negcap tails in triode
+   The first negcap cell had an L = 0.3 um, 12 um pair on 16 um tails. At slow_hot its tails had
+   V_DS - V_DS,sat of -123 mV, so the cross-coupled pair gained DC gain and inflated the TIA's
+   apparent gain to 8.2 against 6.2 (tia_op at slow_hot). Wider tails (64 um), a 20 um pair and a
+   higher common mode from the source resistor brought the margin to +51 mV.
+
+PMOS loads without headroom at slow_hot
+   PMOS load sources at L = 0.2 um kept only 67 mV of V_SD margin at slow_hot, which left no room
+   to raise the common mode. At L = 0.13 um the margin grew to 136 mV but A fell to 4.2. A larger
+   R_D (3.7 kOhm), 13 load units and a 36 um pair brought A back to 4.8 (tia_op at slow_hot).
+
+Neutralising capacitors raised the peaking
+   Cross-coupled 14 fF cap_cmim neutralising capacitors raised the TIA peaking to 1.9 dB at
+   slow_cold and lowered its bandwidth (tia_ac), so they were removed.
+
+Offset stage, LA and buffer
+---------------------------
+
+LA poles set by gate overlap
+   With L = 0.2 um pairs 40 um wide, the LA2 pole was 3.5 GHz, because the gate overlap and the
+   Miller term dominate the node (chain_dev at typ). L = 0.13 um pairs 30 um wide raised it to
+   5.3 GHz, still short of the 7 GHz budget.
+
+Tail mirrors in weak inversion
+   With L = 0.5 um tails in weak inversion the mirrors lost 9 % at slow_cold and gained 15 % at
+   fast_cold, because the diode's V_DS differs from the tail's (chain_dev). L = 1 um tails cut the
+   slow_cold error to about -5 % and recovered about 1 dB of chain gain there.
+
+Buffer tail on the LA3 common mode
+   A buffer pair at L = 0.13 um left its tail 9 to 40 mV of margin at slow_hot. L = 0.15 um, for a
+   lower V_GS, gave 65 mV (chain_dev at slow_hot).
+
+Bias, DAC and comparator
+------------------------
+
+NMOS sink output high by DIBL
+   IBP_TIA read 49 uA for 40 uA when mirrored straight from the beta-multiplier's diode, which sits
+   at 0.3 V while the pin sits at 0.6 V (startup). A low-voltage cascoded sink with its own
+   reference gives 41 uA at typ.
+
+DAC MSB step low
+   The MSB step was 0.23 uA against a 0.41 uA LSB, because a 0.3 um MSB switch dropped 0.29 V at
+   12.8 uA and starved its sinks (dac_dc). Switch widths now scale with the group current above
+   four units.
+
+Comparator hysteresis from its latch
+   Q did not follow +/-1 mV, because a NAND latch loaded the StrongARM nodes unequally depending
+   on its state (comparator_dev). Inverters now isolate a NOR latch.
+
+Comparator input kick
+   The tail's 1 V drop at each decision kicked the filtered gates down by 0.66 V through the pair's
+   0.5 pF (comparator_dev). MIM capacitors of 2 pF now hold the gates, with the filter resistor cut
+   to 2 kOhm to keep tau within 7 ns.
+
+Whole receiver
+--------------
+
+Trim logic never left the unknown state
+   In the first link run the search never started and TRIM_DONE stayed low. TRIM_CLK only began at
+   0.5 us, after RST_N had risen, and Icarus saw no edge on RST_N (it starts low), so the
+   registers were never reset and stayed unknown. The bench clock now runs from 100 ns, so the
+   asynchronous reset is seen at the first clock edge while RST_N is low.
+
+Chain gain low at slow_cold
+   chain_ac gave 76.9 dBOhm at slow_cold against 82.3 dBOhm at typ, each stage after the TIA
+   losing about 1.2 dB. The beta-multiplier's reference fell to 25 uA at slow_cold, 0.63 times
+   its typical value, while the pairs sit in moderate inversion where gm/ID does not rise as 1/T.
