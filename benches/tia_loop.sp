@@ -1,30 +1,11 @@
 TIA loop gain in differential and common mode by Tian's probe at FBP and FBN
 
-* SUPPLY
-VDD VDD 0 {vdd}
-VSS VSS 0 0
-
-* BIAS STAND-IN
-* Ideal PTAT/R sources stand in for the bias cell until it lands: 40 uA at 25 C,
-* scaled by T/298.15 K and by the rppd corner through a reference resistor.
-VREF REF 0 1
-XRREF REF 0 0 rppd w=1u l=6u
-BIBP IBP VSS I = 40u*(temper+273.15)/298.15*1611*abs(i(VREF))
-BIBN VDD IBN I = 40u*(temper+273.15)/298.15*1611*abs(i(VREF))
+.include benches/harness/tia_frontend.inc
 
 * PHOTODIODES
-IPD INP VSS dc 10u
-CPDP INP VSS 200f
-CPDN INN VSS 200f
-
-* DAC INPUT ESTIMATE
-CDACP INP VSS 20f
-CDACN INN VSS 20f
-
-* OFFSET STAGE INPUT
-* Same 60 fF per side as tia_ac
-COSP OUTP VSS 60f
-COSN OUTN VSS 60f
+ilight inp 0 dc 10u
+cphotodiode inp 0 200f
+cdummy inn 0 200f
 
 * LOOP BREAK
 * Voltage probes in series from the gate (INP, INN) to the R_F end (FBP, FBN),
@@ -34,7 +15,7 @@ VPN INN FBN dc 0 ac 0
 IPP 0 INP dc 0 ac 0
 IPN 0 INN dc 0 ac 0
 
-XTIA INP INN FBP FBN OUTP OUTN VDD VSS IBP IBN tia
+xtia inp inn fbp fbn tiap tian vdd 0 ibp_tia ibn_tia tia
 
 .control
 save v(INP) v(INN) v(FBP) v(FBN) i(VPP) i(VPN)

@@ -1,0 +1,24 @@
+* Input-referred offset current of the whole chain at 10 uA average light
+.include cells/rx.sp
+.include benches/harness/fixed_code.inc
+.param code=31
+ilight inp 0 dc 10u
+
+.control
+save v(outp) v(outn)
+
+* The offset is referred to the input through one DAC step, measured at the same code.
+op
+let offset_31 = v(outp) - v(outn)
+set offset_31 = "$&offset_31"
+alterparam code=32
+reset
+op
+let offset_32 = v(outp) - v(outn)
+let step = $offset_31 - offset_32
+let input_offset_ua = 0.4 * $offset_31 / step
+let output_offset_mv = $offset_31 * 1000
+echo "input_offset_ua = $&input_offset_ua"
+echo "output_offset_mv = $&output_offset_mv"
+.endc
+.end
