@@ -11,6 +11,6 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=44u l=0.15u ng=4  ; gm/ID 10 at typ, gain a
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=44u l=0.15u ng=4
 
 * TAIL
-XMT TAIL IB VSS VSS sg13_lv_nmos w=1200u l=1u ng=100  ; x50, 2 mA
-XMD IB IB VSS VSS sg13_lv_nmos w=24u l=1u ng=2
+XMT TAIL IB VSS VSS sg13_lv_nmos w=2400u l=2u ng=200  ; x50, 2 mA, 2 um long so the ratio holds as V_DS moves
+XMD IB IB VSS VSS sg13_lv_nmos w=48u l=2u ng=4
 .ends

@@ -10,6 +10,6 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=70u l=0.13u ng=7  ; gm/ID 12 at typ, WL = 9
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=70u l=0.13u ng=7
 
 * TAIL
-XMT TAIL IB VSS VSS sg13_lv_nmos w=800u l=1u ng=100  ; x50, 2 mA
-XMD IB IB VSS VSS sg13_lv_nmos w=16u l=1u ng=2
+XMT TAIL IB VSS VSS sg13_lv_nmos w=1600u l=2u ng=200  ; x50, 2 mA, 2 um long so the ratio holds as V_DS moves
+XMD IB IB VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 .ends

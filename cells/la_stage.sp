@@ -11,6 +11,6 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=30u l=0.13u ng=3  ; gm/ID 11 at typ, WL = 3
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=30u l=0.13u ng=3
 
 * TAIL
-XMT TAIL IB VSS VSS sg13_lv_nmos w=400u l=1u ng=50  ; x25, 1 mA
-XMD IB IB VSS VSS sg13_lv_nmos w=16u l=1u ng=2
+XMT TAIL IB VSS VSS sg13_lv_nmos w=800u l=2u ng=100  ; x25, 1 mA, 2 um long, 66 mV above V_DS,sat at slow_hot
+XMD IB IB VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 .ends

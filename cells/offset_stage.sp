@@ -11,6 +11,6 @@ XM1 OUTN INP TAIL VSS sg13_lv_nmos w=110u l=0.3u ng=11  ; gm/ID 12 at typ, WL = 
 XM2 OUTP INN TAIL VSS sg13_lv_nmos w=110u l=0.3u ng=11
 
 * TAIL
-XMT TAIL IB VSS VSS sg13_lv_nmos w=1200u l=1u ng=100  ; x50, 2 mA, gm/ID 15.6 for a low V_DS,sat
-XMD IB IB VSS VSS sg13_lv_nmos w=24u l=1u ng=2
+XMT TAIL IB VSS VSS sg13_lv_nmos w=2400u l=2u ng=200  ; x50, 2 mA, 2 um long so the ratio holds as V_DS moves
+XMD IB IB VSS VSS sg13_lv_nmos w=48u l=2u ng=4
 .ends

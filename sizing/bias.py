@@ -1,4 +1,4 @@
-"""Sizes of the bias cell: beta multiplier, start-up, cascoded sink and the flat DAC reference."""
+"""Sizes of the bias cell: beta multipliers, start-up, cascoded sink, the flat DAC reference and the chain tails."""
 
 import sys
 from pathlib import Path
@@ -67,7 +67,39 @@ def main():
           f"XMDP w={ptat_w:.2f}u from the core")
     print("The netlist takes R_S l=17.5u and R2 l=76u from the start-up and flatness runs, and")
     print("XMDQ and XMDP scaled by 0.95 so the DAC step sits mid-window over the corners")
+    chain_mix()
 
+
+# CHAIN TAILS
+# Currents relative to typ at slow_hot, slow_cold and fast_cold, from .op runs of the whole
+# receiver. NEED is the tail current that holds the chain at one gain, found with ideal sources
+# on the IB pins. The pairs sit at gm/ID 10 to 16, so the need lies between PTAT/R and 1/R.
+# The chain gets its own cascoded core, so IBN_TIA, IBP_TIA and IREF_DAC keep the first core
+# and the DAC step stays as it was.
+CASCODED_PTAT = np.array([1.150, 0.675, 0.907])
+VGS_OVER_R = np.array([0.895, 1.106, 1.091])
+FIRST_CORE = np.array([1.070, 0.635, 0.955])
+NEED = np.array([1.094, 0.768, 0.948])
+I_CHAIN_CORE = 36.7e-6
+I_FLAT_TYP = 7.26e-6
+I_TAIL_PIN = 39.3e-6
+
+
+def chain_mix():
+    # The first core loses 17 % at slow_cold by DIBL, so it does not enter the mix
+    shares = np.linspace(0, 1, 101)
+    error = [np.ptp(np.r_[0, np.log(q * CASCODED_PTAT + (1 - q) * VGS_OVER_R) - np.log(NEED)])
+             for q in shares]
+    ptat_share = float(shares[int(np.argmin(error))])
+    flat_share = 1 - ptat_share
+    mixed = ptat_share * CASCODED_PTAT + flat_share * VGS_OVER_R
+    print(f"Chain tails: {ptat_share * 100:.0f} % cascoded PTAT/R, {flat_share * 100:.0f} % V_GS/R")
+    for corner, have, need, first in zip(CORNERS[1:], mixed, NEED, FIRST_CORE):
+        print(f"  {corner:9s} current {have:.3f} of typ, need {need:.3f}, "
+              f"about {35 * np.log(have / need):+.2f} dB on the chain (first core alone {first:.3f})")
+    mirror_w = ptat_share * I_TAIL_PIN / I_CHAIN_CORE * 40
+    flat_w = flat_share * I_TAIL_PIN / I_FLAT_TYP * 8
+    print(f"  per pin: PMOS w={mirror_w:.1f}u on MIRROR, w={flat_w:.1f}u on FLAT, l=1u")
 
 if __name__ == "__main__":
     main()

@@ -1,4 +1,10 @@
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sizing.gmid import table  # noqa: E402
 
 # TYPICAL NMOS POINTS
 # From .op sweeps of sg13_lv_nmos at tt, 25 C, V_DS = 0.4 V. Pairs were swept at
@@ -18,10 +24,8 @@ TABLES = {
                     (8.0, 12.69, 17.8, 0.436, 0.158), (10.0, 11.72, 17.8, 0.455, 0.167),
                     (12.0, 10.96, 17.8, 0.471, 0.175), (15.0, 10.06, 17.7, 0.492, 0.187),
                     (20.0, 8.96, 17.3, 0.522, 0.204), (25.0, 8.15, 16.7, 0.548, 0.219)],
-    ("tail", 1.0): [(1.0, 18.28, 27.9, 0.272, 0.128), (1.5, 16.10, 27.6, 0.295, 0.137),
-                    (2.0, 14.62, 27.4, 0.314, 0.145), (3.0, 12.65, 27.0, 0.344, 0.159),
-                    (5.0, 10.40, 26.5, 0.388, 0.183), (8.0, 8.58, 25.5, 0.438, 0.212)],
 }
+TAIL_L_UM = 2.0
 
 # Gate overlap of sg13_lv_nmos, each side (C_gsol, C_gdol from the .op listing)
 C_OVERLAP = 0.45e-15 / 1e-6
@@ -32,14 +36,17 @@ R_SHEET = 260.0
 R_HEAD = 67e-6
 I_BIAS = 40e-6
 
+# Tails and their diodes are 2 um long. At 1 um the mirror ratio moved 8 % with the tail's
+# V_DS over the corners, which alone spread the chain gain by 2.5 dB.
+
 # Gain targets sit 0.05 to 0.35 dB under the plan's because the tables miss the tail
 # mirror's excess current at typ and part of the load's spread. chain_dev measures the result.
 BLOCKS = [
     # name, gain, tail (A), pair L, finger W, fingers, rppd W, tail unit W, load beyond the next pair
-    ("offset_stage", 10 ** (2.0 / 20), 2e-3, 0.3, 10.0, 11, 4.0, 24.0, 0.0),
-    ("la1", 10 ** (5.7 / 20), 2e-3, 0.13, 10.0, 7, 2.0, 16.0, 0.0),
-    ("la_stage", 10 ** (5.75 / 20), 1e-3, 0.13, 10.0, 3, 2.0, 16.0, 0.0),
-    ("buffer", 10 ** (0.15 / 20), 2e-3, 0.15, 11.0, 4, 4.0, 24.0, 110e-15),
+    ("offset_stage", 10 ** (2.0 / 20), 2e-3, 0.3, 10.0, 11, 4.0, 48.0, 0.0),
+    ("la1", 10 ** (5.7 / 20), 2e-3, 0.13, 10.0, 7, 2.0, 32.0, 0.0),
+    ("la_stage", 10 ** (5.75 / 20), 1e-3, 0.13, 10.0, 3, 2.0, 32.0, 0.0),
+    ("buffer", 10 ** (0.15 / 20), 2e-3, 0.15, 11.0, 4, 4.0, 48.0, 110e-15),
 ]
 
 
@@ -47,6 +54,14 @@ def point(kind, length, current_density):
     rows = np.array(TABLES[(kind, length)])
     x = np.log(rows[:, 0])
     return [float(np.interp(np.log(current_density), x, rows[:, k])) for k in range(1, 5)]
+
+
+def tail_point(current_density):
+    data = table("nmos", "slow_hot")
+    pick = np.isclose(data["l_um"], TAIL_L_UM)
+    order = np.argsort(data["id_per_w"][pick])
+    density = data["id_per_w"][pick][order]
+    return tuple(float(np.interp(current_density, density, data[k][pick][order])) for k in ("gm_id", "vdsat"))
 
 
 def size(block):
@@ -61,7 +76,7 @@ def size(block):
 
     # tail mirror from the 40 uA diode
     ratio = round(tail / I_BIAS)
-    tail_gm_id, _, _, tail_vdsat = point("tail", 1.0, I_BIAS / (unit_width * 1e-6))
+    tail_gm_id, tail_vdsat = tail_point(I_BIAS / (unit_width * 1e-6))
     return dict(name=name, width=width, length=length, fingers=fingers, gm_id=gm_id,
                 area=width * length, vgs=vgs, load=load, rppd_width=rppd_width,
                 rppd_length=rppd_length, drop=tail * load / 2, ratio=ratio,
@@ -90,10 +105,10 @@ for k, s in enumerate(chain[:4] + [chain[4]]):
     pole = 1 / (2 * np.pi * s["load"] * c) / 1e9
     print(f"{s['name']:13s} {s['width']:6.0f}/{s['length']:<5.2f} {s['fingers']:3d} {s['area']:7.1f} "
           f"{s['gm_id']:6.1f} {s['vgs']:6.3f} {s['load']:6.0f} {s['rppd_width']:5.1f}/{s['rppd_length']:<6.3f} "
-          f"{s['drop']:6.3f} {s['tail_width']:6.0f}/1.0 {s['tail_gm_id']:10.1f} {pole:9.1f}")
+          f"{s['drop']:6.3f} {s['tail_width']:6.0f}/{TAIL_L_UM:g} {s['tail_gm_id']:10.1f} {pole:9.1f}")
 print()
 for s in stages:
-    print(f"{s['name']}: diode w={s['unit_width']:g}u ng=2, tail w={s['tail_width']:g}u ng={2 * s['ratio']} "
+    print(f"{s['name']}: diode w={s['unit_width']:g}u l={TAIL_L_UM:g}u ng=4, tail w={s['tail_width']:g}u ng={4 * s['ratio']} "
           f"(x{s['ratio']}), pair w={s['width']:g}u l={s['length']:g}u ng={s['fingers']}, "
           f"rppd w={s['rppd_width']:g}u l={s['rppd_length']:.2f}u")
 gain_db = sum(20 * np.log10(s["gain"]) for s in chain)
