@@ -7,13 +7,13 @@ ilight inp 0 dc 10u ac 1
 .control
 * MIDBAND GAIN
 ac lin 1 100meg 100meg
-let gain_ohm = abs(v(outp) - v(outn))
-let gain = gain_ohm[0]
+let gain = abs(v(outp) - v(outn))
+set gain = "$&gain"
 
 * OUTPUT NOISE FROM 1 MHZ TO 20 GHZ
 noise v(outp, outn) ilight dec 20 1meg 20g
 setplot noise2
-let inoise_ua = onoise_total / gain * 1e6
+let inoise_ua = onoise_total / $gain * 1e6
 echo "inoise_ua = $&inoise_ua"
 .endc
 .end
