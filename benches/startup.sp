@@ -1,39 +1,46 @@
-bias start-up under a slow supply ramp
-* Each IBN output is loaded by an NMOS diode of the size the blocks use and IBP_TIA by a PMOS
-* diode. The whole receiver replaces these loads in the integrated start-up bench.
-.param tramp=20u
-Vsupply supply 0 pwl(0 0 {tramp} {vdd})
-Rsupply supply vdd 10
-Ren vdd en 10k
-Xbias vdd 0 en ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac bias
+* Start-up of the whole receiver under a 20 us supply ramp, dark, logic held in reset
+.include cells/rx.sp
 
-* LOADS
-XDP ibp ibp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-Vtiameter ibn_tia tiadiode 0
-XDTIA tiadiode tiadiode 0 0 sg13_lv_nmos w=4u l=0.5u
-XDOS ibn_os ibn_os 0 0 sg13_lv_nmos w=24u l=2u ng=2
-Vmeter ibn_la1 meter 0
-XDLA1 meter meter 0 0 sg13_lv_nmos w=16u l=2u ng=2
-XDLA2 ibn_la2 ibn_la2 0 0 sg13_lv_nmos w=16u l=2u ng=2
-XDLA3 ibn_la3 ibn_la3 0 0 sg13_lv_nmos w=16u l=2u ng=2
-XDBUF ibn_buf ibn_buf 0 0 sg13_lv_nmos w=24u l=2u ng=2
-Vdacmeter iref_dac dacdiode 0
-XDDAC dacdiode dacdiode 0 0 sg13_lv_nmos w=8u l=4u ng=8
+* SUPPLY RAMP
+vsupply vdd_source 0 pwl(0 0 20u {vdd})
+rsupply vdd_source vdd 0.2
+
+* RECEIVER
+xrx inp inn outp outn en trim_clk cmp code5 code4 code3 code2 code1 code0 vdd 0 rx
+ren en vdd 1k
+cphotodiode inp 0 200f
+cdummy inn 0 200f
+cserdes_p outp 0 100f
+cserdes_n outn 0 100f
+
+* LOGIC PINS AT THEIR RESET STATE
+rclock trim_clk 0 1k
+rcode5 code5 0 1k
+rcode4 code4 0 1k
+rcode3 code3 0 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
 
 .control
-save vdd i(Vmeter) i(Vtiameter) i(Vdacmeter) i(Vsupply)
+save v(vdd) i(vsupply) @n.xrx.xbias.xm1.nsg13_lv_nmos[ids] @n.xrx.xbias.xmg1.nsg13_lv_nmos[ids]
 tran 20n 25u
-meas tran iref_a find i(Vmeter) at=25u
-meas tran itia_a find i(Vtiameter) at=25u
-meas tran idac_a find i(Vdacmeter) at=25u
-meas tran isupply_a find i(Vsupply) at=25u
-let iref_ua = iref_a*1e6
-let itia_ua = itia_a*1e6
-let idac_ua = idac_a*1e6
-let isupply_ua = -isupply_a*1e6
+
+* REFERENCE CURRENTS 5 US AFTER THE RAMP
+* Each of the two beta-multiplier cores has its own zero-current state, so the lower one counts.
+meas tran core_tia find @n.xrx.xbias.xm1.nsg13_lv_nmos[ids] at=25u
+meas tran core_chain find @n.xrx.xbias.xmg1.nsg13_lv_nmos[ids] at=25u
+let iref_tia_ua = core_tia * 1e6
+let iref_chain_ua = core_chain * 1e6
+let iref_ua = iref_tia_ua
+if iref_chain_ua lt iref_ua
+  let iref_ua = iref_chain_ua
+end
+echo "iref_tia_ua = $&iref_tia_ua"
+echo "iref_chain_ua = $&iref_chain_ua"
 echo "iref_ua = $&iref_ua"
-echo "itia_ua = $&itia_ua"
-echo "idac_ua = $&idac_ua"
-echo "isupply_ua = $&isupply_ua"
+meas tran supply_a find i(vsupply) at=25u
+let supply_ma = -supply_a * 1000
+echo "supply_ma = $&supply_ma"
 .endc
 .end
