@@ -25,11 +25,11 @@ echo "tia_load_mv = $&tia_load_mv"
 
 * PAIR GM/ID
 let tia_gmid = @n.xrx.xtia.xm2.nsg13_lv_nmos[gm] / @n.xrx.xtia.xm2.nsg13_lv_nmos[ids]
-let offset_gmid = @n.xrx.xoffset.xm1.nsg13_lv_nmos[gm] / @n.xrx.xoffset.xm1.nsg13_lv_nmos[ids]
-let la1_gmid = @n.xrx.xla1.xm1.nsg13_lv_nmos[gm] / @n.xrx.xla1.xm1.nsg13_lv_nmos[ids]
-let la2_gmid = @n.xrx.xla2.xm1.nsg13_lv_nmos[gm] / @n.xrx.xla2.xm1.nsg13_lv_nmos[ids]
-let la3_gmid = @n.xrx.xla3.xm1.nsg13_lv_nmos[gm] / @n.xrx.xla3.xm1.nsg13_lv_nmos[ids]
-let buffer_gmid = @n.xrx.xbuffer.xm1.nsg13_lv_nmos[gm] / @n.xrx.xbuffer.xm1.nsg13_lv_nmos[ids]
+let offset_gmid = @n.xrx.xoffset.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xoffset.xm1a.nsg13_lv_nmos[ids]
+let la1_gmid = @n.xrx.xla1.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xla1.xm1a.nsg13_lv_nmos[ids]
+let la2_gmid = @n.xrx.xla2.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xla2.xm1a.nsg13_lv_nmos[ids]
+let la3_gmid = @n.xrx.xla3.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xla3.xm1a.nsg13_lv_nmos[ids]
+let buffer_gmid = @n.xrx.xbuffer.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xbuffer.xm1a.nsg13_lv_nmos[ids]
 echo "tia_gmid = $&tia_gmid"
 echo "offset_gmid = $&offset_gmid"
 echo "la1_gmid = $&la1_gmid"
