@@ -1,13 +1,13 @@
 .subckt negcap OUTP OUTN VSS IBN
 
 * TAIL MIRROR
-XMD IBN IBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4
-XMTP SP IBN VSS VSS sg13_lv_nmos w=64u l=0.5u ng=32     $ 8 units, 0.3 mA; wide for a low V_DS,sat
-XMTN SN IBN VSS VSS sg13_lv_nmos w=64u l=0.5u ng=32
+XMD IBN IBN VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8
+XMTP SP IBN VSS VSS sg13_lv_nmos w=128u l=0.5u ng=64    $ 8 units, 0.3 mA; gm/ID 13 for a low V_DS,sat
+XMTN SN IBN VSS VSS sg13_lv_nmos w=128u l=0.5u ng=64
 
 * CROSS-COUPLED PAIR
-XMP OUTP OUTN SP VSS sg13_lv_nmos w=20u l=0.3u ng=4     $ L = 0.3 um for a V_GS below the TIA pair's, tail headroom
-XMN OUTN OUTP SN VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XMP OUTP OUTN SP VSS sg13_lv_nmos w=20u l=0.2u ng=4     $ L = 0.2 um, half the C_gs of 0.3 um for 50 mV more V_GS
+XMN OUTN OUTP SN VSS sg13_lv_nmos w=20u l=0.2u ng=4
 
-XC1 SP SN cap_cmim w=6u l=6u                            $ 55 fF typ, 61 fF at cap wcs
+XC1 SP SN cap_cmim w=6.2u l=6.2u                        $ 59 fF typ, 65 fF at cap wcs
 .ends negcap

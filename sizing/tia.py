@@ -8,20 +8,20 @@ from sizing.gmid import CORNERS, lookup  # noqa: E402
 
 # SIZES IN cells/tia.sp AND cells/negcap.sp
 PAIR_W, PAIR_L = 36e-6, 0.13                 # XM1, XM2
-PMOS_UNIT_W, PMOS_L = 4e-6, 0.13             # XMB diode at IBP
-LOAD_UNITS, SUPPLY_UNITS = 13, 8             # XMLP/XMLN, XMCP/XMCN
-NEGCAP_W, NEGCAP_L = 20e-6, 0.3              # XNC.XMP, XNC.XMN
+PMOS_UNIT_W, PMOS_L = 3e-6, 0.13             # XMB diode at IBP
+LOAD_UNITS, SUPPLY_UNITS = 11, 8             # XMLP/XMLN, XMCP/XMCN
+NEGCAP_W, NEGCAP_L = 20e-6, 0.2              # XNC.XMP, XNC.XMN
 TAIL_UNITS = 8                               # XNC.XMTP/XMTN against XNC.XMD
 RPPD_SHEET = {"typ": 260.0, "slow_hot": 286.0, "slow_cold": 286.0, "fast_cold": 234.0}
-RF_SQUARES, RD_SQUARES = 6.0, 14.0           # rppd w=1u, l=6u and l=14u
-RS_SQUARES = 2.9 / 5.0                       # rppd w=5u, l=2.9u
-C1 = 55e-15                                  # cap_cmim 6x6 um at typ, +-10 % with the cap corner
+RF_SQUARES, RD_SQUARES = 6.0, 6.0            # rppd w=1u, l=6u both
+RS_SQUARES = 2.8 / 5.0                       # rppd w=5u, l=2.8u
+C1 = 59e-15                                  # cap_cmim 6.2x6.2 um at typ, +-10 % with the cap corner
 TEMPERATURE = {"typ": 25, "slow_hot": 105, "slow_cold": -40, "fast_cold": -40}
 SUPPLY = {name: corner[1] for name, corner in CORNERS.items()}
 
 # LOADS OUTSIDE THE CELL
 C_PD, C_DAC, C_WIRE = 200e-15, 20e-15, 10e-15
-C_OFFSET_STAGE = 60e-15
+C_OFFSET_STAGE = 110e-15                     # DM .ac at slow_hot, Miller of its crossed drains included
 
 # Overlap capacitance per width, not in the gm/ID tables (PSP cgdol and cgsol at L = 0.13 um)
 CGD_OVERLAP = 0.46e-9
