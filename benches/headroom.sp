@@ -14,7 +14,7 @@ let la2_tail_mv = (v(xrx.xla2.tail) - @n.xrx.xla2.xmt.nsg13_lv_nmos[vdss]) * 100
 let la3_tail_mv = (v(xrx.xla3.tail) - @n.xrx.xla3.xmt.nsg13_lv_nmos[vdss]) * 1000
 let buffer_tail_mv = (v(xrx.xbuffer.tail) - @n.xrx.xbuffer.xmt.nsg13_lv_nmos[vdss]) * 1000
 let negcap_tail_mv = (v(xrx.xtia.xnc.sn) - @n.xrx.xtia.xnc.xmtn.nsg13_lv_nmos[vdss]) * 1000
-let tia_load_mv = (v(vdd) - v(xrx.tian) - abs(@n.xrx.xtia.xmln.nsg13_lv_pmos[vdss])) * 1000
+let tia_load_mv = (v(vdd) - v(xrx.tian) - abs(@n.xrx.xtia.xmlna.nsg13_lv_pmos[vdss])) * 1000
 echo "offset_tail_mv = $&offset_tail_mv"
 echo "la1_tail_mv = $&la1_tail_mv"
 echo "la2_tail_mv = $&la2_tail_mv"
@@ -24,7 +24,7 @@ echo "negcap_tail_mv = $&negcap_tail_mv"
 echo "tia_load_mv = $&tia_load_mv"
 
 * PAIR GM/ID
-let tia_gmid = @n.xrx.xtia.xm2.nsg13_lv_nmos[gm] / @n.xrx.xtia.xm2.nsg13_lv_nmos[ids]
+let tia_gmid = @n.xrx.xtia.xm2a.nsg13_lv_nmos[gm] / @n.xrx.xtia.xm2a.nsg13_lv_nmos[ids]
 let offset_gmid = @n.xrx.xoffset.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xoffset.xm1a.nsg13_lv_nmos[ids]
 let la1_gmid = @n.xrx.xla1.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xla1.xm1a.nsg13_lv_nmos[ids]
 let la2_gmid = @n.xrx.xla2.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xla2.xm1a.nsg13_lv_nmos[ids]

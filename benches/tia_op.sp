@@ -17,16 +17,16 @@ xtia inp inn fbp fbn tiap tian vdd 0 ibp_tia ibn_tia tia
 .control
 op
 let ibias = abs(@n.xtia.xmb.nsg13_lv_pmos[ids])*1e6
-let id_pair = @n.xtia.xm2.nsg13_lv_nmos[ids]
-let gm_pair = @n.xtia.xm2.nsg13_lv_nmos[gm]
+let id_pair = 4 * @n.xtia.xm2a.nsg13_lv_nmos[ids]
+let gm_pair = 4 * @n.xtia.xm2a.nsg13_lv_nmos[gm]
 let gmid_pair = gm_pair/id_pair
-let id_load = abs(@n.xtia.xmln.nsg13_lv_pmos[ids])
-let id_supply = abs(@n.xtia.xmcn.nsg13_lv_pmos[ids])
+let id_load = 3 * abs(@n.xtia.xmlna.nsg13_lv_pmos[ids])
+let id_supply = 2 * abs(@n.xtia.xmcna.nsg13_lv_pmos[ids])
 let id_negcap = @n.xtia.xnc.xmn.nsg13_lv_nmos[ids]
 let id_rd = id_pair + id_negcap - id_load - id_supply
-let pair_margin = v(tian) - v(xtia.s) - @n.xtia.xm2.nsg13_lv_nmos[vdss]
-let load_margin = v(vdd) - v(tian) - abs(@n.xtia.xmln.nsg13_lv_pmos[vdss])
-let supply_margin = v(vdd) - v(tian) - abs(@n.xtia.xmcn.nsg13_lv_pmos[vdss])
+let pair_margin = v(tian) - v(xtia.s) - @n.xtia.xm2a.nsg13_lv_nmos[vdss]
+let load_margin = v(vdd) - v(tian) - abs(@n.xtia.xmlna.nsg13_lv_pmos[vdss])
+let supply_margin = v(vdd) - v(tian) - abs(@n.xtia.xmcna.nsg13_lv_pmos[vdss])
 let tail_margin = v(xtia.xnc.sn) - @n.xtia.xnc.xmtn.nsg13_lv_nmos[vdss]
 let tia_supply = 2*(id_pair + id_negcap)*1e3
 echo "ibias_ua = $&ibias"

@@ -1,8 +1,16 @@
 .subckt tia INP INN FBP FBN OUTP OUTN VDD VSS IBP IBN
 
 * INPUT PAIR
-XM1 OUTP INP S VSS sg13_lv_nmos w=36u l=0.13u ng=9      $ gm/ID 10 to 14, A = 4.0 at slow_hot
-XM2 OUTN INN S VSS sg13_lv_nmos w=36u l=0.13u ng=9
+* Each side is four two-finger devices, the finger groups of the interdigitated layout.
+* The kit draws length mismatch once a device, so one wide device would carry the whole 2 nm spread.
+XM1A OUTP INP S VSS sg13_lv_nmos w=9u l=0.13u ng=2      $ 36 um a side, gm/ID 10 to 14, A = 4.0 at slow_hot
+XM1B OUTP INP S VSS sg13_lv_nmos w=9u l=0.13u ng=2
+XM1C OUTP INP S VSS sg13_lv_nmos w=9u l=0.13u ng=2
+XM1D OUTP INP S VSS sg13_lv_nmos w=9u l=0.13u ng=2
+XM2A OUTN INN S VSS sg13_lv_nmos w=9u l=0.13u ng=2
+XM2B OUTN INN S VSS sg13_lv_nmos w=9u l=0.13u ng=2
+XM2C OUTN INN S VSS sg13_lv_nmos w=9u l=0.13u ng=2
+XM2D OUTN INN S VSS sg13_lv_nmos w=9u l=0.13u ng=2
 XRS S VSS VSS rppd w=5u l=2.8u                          $ about 160 ohm, holds the CM at 0.78 V at slow_hot
 
 * FEEDBACK
@@ -15,12 +23,18 @@ XRFN OUTN FBN VSS rppd w=1u l=6u
 XRDP VDD OUTP VSS rppd w=1u l=6u                        $ 1.6 kohm, carries 0.17 to 0.35 mA
 XRDN VDD OUTN VSS rppd w=1u l=6u
 XMB IBP IBP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XMLP OUTP IBP VDD VDD sg13_lv_pmos w=33u l=0.13u ng=11  $ 11 units of 3 um; short L keeps V_SD,sat low at slow_hot
-XMLN OUTN IBP VDD VDD sg13_lv_pmos w=33u l=0.13u ng=11
+XMLPA OUTP IBP VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4  $ 11 units of 3 um in three devices; short L keeps V_SD,sat low at slow_hot
+XMLPB OUTP IBP VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4
+XMLPC OUTP IBP VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4
+XMLNA OUTN IBP VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4
+XMLNB OUTN IBP VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4
+XMLNC OUTN IBP VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4
 
 * NEGCAP SUPPLY
 * These sources match the negcap tails, so R_D carries only the pair current
-XMCP OUTP IBP VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8   $ 8 units
-XMCN OUTN IBP VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XMCPA OUTP IBP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4  $ 8 units in two devices
+XMCPB OUTP IBP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XMCNA OUTN IBP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XMCNB OUTN IBP VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
 XNC OUTP OUTN VSS IBN negcap
 .ends tia
