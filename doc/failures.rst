@@ -22,6 +22,23 @@ Neutralising capacitors raised the peaking
    Cross-coupled 14 fF cap_cmim neutralising capacitors raised the TIA peaking to 1.9 dB at
    slow_cold and lowered its bandwidth (tia_ac), so they were removed.
 
+Offset stage loaded the TIA twice as much as budgeted
+   The TIA was sized against 60 fF of offset-stage input per output, but the stage first drawn
+   (110 um by 0.3 um, 33 um2) held the TIA at 1.46 GHz at typ in tia_ac. Even at 10 um2 an .ac of
+   the real stage gives 110 fF at slow_hot, because the estimate left out the gate overlaps and the
+   Miller term of its crossed drains. The pair is now 50 um by 0.2 um, and the TIA gets its
+   bandwidth from a lower R_D and a stronger negcap cell (next entries).
+
+Negcap pair at short L starved its tails
+   A negcap pair at L = 0.13 or 0.16 um gained bandwidth but left its tails 9 to 51 mV above
+   V_DS,sat at slow_hot, because its V_GS is 0.1 to 0.14 V higher than at 0.3 um (headroom). The pair
+   is now at L = 0.2 um on tails twice as wide.
+
+Lower R_D pulled the common mode down
+   Lowering R_D to 1.6 kOhm, which damps the slow_cold peaking that a stronger negcap brings,
+   dropped the slow_hot output common mode to 0.766 V and with it the offset stage's tail margin.
+   A shorter source resistor restored 0.782 V.
+
 Offset stage, LA and buffer
 ---------------------------
 
@@ -74,3 +91,16 @@ Chain gain low at slow_cold
    chain_ac gave 76.9 dBOhm at slow_cold against 82.3 dBOhm at typ, each stage after the TIA
    losing about 1.2 dB. The beta-multiplier's reference fell to 25 uA at slow_cold, 0.63 times
    its typical value, while the pairs sit in moderate inversion where gm/ID does not rise as 1/T.
+   A constant-gm core at the pairs' current density was tried first and made the spread worse
+   (76.3 to 82.5 dBOhm), since the offset stage and the buffer do not track an L = 0.13 um core and
+   the tail mirrors add about 5 % that follows VDD. The chain tails now take 78 % of a cascoded
+   PTAT/R core and 22 % of V_GS/R, on 2 um long mirrors, and chain_ac holds 81.1 to 81.9 dBOhm
+   over the four corners.
+
+Input-referred offset twice the budget
+   A 300-sample run of offset_dc at typ gave 5.5 uA of input-referred offset sigma against the
+   plan's 2.5 uA. Mismatch switched on one block at a time showed the TIA pair and the short-L LA
+   pairs far above their area's share. The kit draws a 2 nm length mismatch once a device,
+   whatever its width, and at L = 0.13 um that alone is 2.3 mV of V_GS a device. The pairs and the
+   TIA's PMOS sources are now split into two-finger devices, the finger groups of their layout,
+   which brought 24 samples from 5.2 to 3.9 uA for about 0.13 GHz of TIA bandwidth at slow_hot.
