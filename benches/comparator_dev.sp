@@ -1,7 +1,7 @@
 comparator decision on +1 mV and -1 mV
-* The input comes from a 100 Ohm source at 1.08 V common mode, the buffer output. Q and QB
+* The input comes from a 100 Ohm source at VDD - 0.12 V common mode, the buffer output. Q and QB
 * each drive a kit buffer, and CLK comes from a kit inverter driven by a 100 ps pulse.
-.param vcm=1.08
+.param vcm={vdd-0.12}
 .param step=1m
 Vdd vdd 0 {vdd}
 
@@ -22,7 +22,7 @@ Xloadq outq q vdd 0 sg13g2_buf_1
 Xloadqb outqb qb vdd 0 sg13g2_buf_1
 
 .control
-save v(q) v(qb) v(clk) v(vdd) v(xdut.tail)
+save v(q) v(qb) v(clk) v(vdd) v(xdut.tail) v(inp) v(inn) v(sp) v(sn)
 tran 1n 300n
 meas tran qpos find v(q) at=195n
 meas tran qbpos find v(qb) at=195n
@@ -40,11 +40,27 @@ meas tran tclkneg when clk_rel=0.5 rise=1 td=220n
 meas tran tqneg when qb_rel=0.5 rise=1 td=220n
 let resolve_pos_ns = (tqpos - tclkpos)*1e9
 let resolve_neg_ns = (tqneg - tclkneg)*1e9
-meas tran tail_v find v(xdut.tail) at=125.3n
+meas tran tail_v find v(xdut.tail) at=128n
+
+* KICKBACK AT THE INPUT PINS
+* The peak is taken over the decision at 125 ns. The residue is what is left of it at the next
+* decision, which is what the buffer output carries into that decision.
+let kick = (v(inp) - v(inn)) - (v(sp) - v(sn))
+let kick_cm = (v(inp) + v(inn) - v(sp) - v(sn))/2
+let kick_abs = abs(kick)
+meas tran kick_max max kick_abs from=125n to=175n
+meas tran kick_cm_min min kick_cm from=125n to=175n
+meas tran kick_rest find kick at=224.9n
+let kick_peak_mv = kick_max*1e3
+let kick_cm_mv = kick_cm_min*1e3
+let kick_settled_uv = kick_rest*1e6
 echo "q_ok_pos = $&q_ok_pos"
 echo "q_ok_neg = $&q_ok_neg"
 echo "resolve_pos_ns = $&resolve_pos_ns"
 echo "resolve_neg_ns = $&resolve_neg_ns"
 echo "tail_v = $&tail_v"
+echo "kick_peak_mv = $&kick_peak_mv"
+echo "kick_cm_mv = $&kick_cm_mv"
+echo "kick_settled_uv = $&kick_settled_uv"
 .endc
 .end

@@ -1,27 +1,37 @@
 .subckt comparator INP INN CLK Q QB VDD VSS
 
 * INPUT LOW-PASS
-* The MIM capacitors hold the gates against the tail's 1 V drop at each decision, which the
-* pair's own 0.5 pF would otherwise pass to the inputs as a 0.6 V kick. tau is about 5 ns.
+* The MIM capacitors hold the gates against the channel charge that the pair draws at each
+* decision. tau is about 5 ns with the pair's gate.
 XRP INP FILTP VSS rppd w=1u l=7.5u
 XRN INN FILTN VSS rppd w=1u l=7.5u
 XCP FILTP VSS cap_cmim w=36.5u l=36.5u
 XCN FILTN VSS cap_cmim w=36.5u l=36.5u
 
 * STRONGARM
-XMTAIL TAIL CLK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XM1 X1 FILTP TAIL VSS sg13_lv_nmos w=24u l=3u ng=4
-XM2 X2 FILTN TAIL VSS sg13_lv_nmos w=24u l=3u ng=4
-XM3 FALLP FALLN X1 VSS sg13_lv_nmos w=4u l=0.13u
-XM4 FALLN FALLP X2 VSS sg13_lv_nmos w=4u l=0.13u
-XM5 FALLP FALLN VDD VDD sg13_lv_pmos w=4u l=0.13u
-XM6 FALLN FALLP VDD VDD sg13_lv_pmos w=4u l=0.13u
+* The tail limits the current to about 0.28 mA at typ, so the pair evaluates at gm/ID 11 rather
+* than with the whole input common mode as overdrive. A hard tail left the preamp gain near 1 and the
+* latch mismatch set the offset.
+XMTAIL TAIL CLK VSS VSS sg13_lv_nmos w=2u l=1u
+XM1 X1 FILTP TAIL VSS sg13_lv_nmos w=60u l=2u ng=4  ; WL 120 um2, dVT 0.50 mV
+XM2 X2 FILTN TAIL VSS sg13_lv_nmos w=60u l=2u ng=4
+XM3 FALLP FALLN X1 VSS sg13_lv_nmos w=24u l=1u ng=4  ; dVT 1.1 mV, divided by a preamp gain of about 4
+XM4 FALLN FALLP X2 VSS sg13_lv_nmos w=24u l=1u ng=4
+XM5 FALLP FALLN VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XM6 FALLN FALLP VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+
+* INTEGRATION CAPACITORS
+* The pair's channel charge leaves partly through its drains when the tail switches on. On the
+* bare drain nodes this lifted X1 and X2 above VDD and gave a differential kick of the wrong sign.
+* 0.6 pF each keeps the kick to a few mV and lets the pair integrate before M3 and M4 turn on.
+XCX1 X1 VSS cap_cmim w=20u l=20u
+XCX2 X2 VSS cap_cmim w=20u l=20u
 
 * RESET
-XMR1 X1 CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMR2 X2 CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMR3 FALLP CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMR4 FALLN CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMR1 X1 CLK VDD VDD sg13_lv_pmos w=2u l=0.3u
+XMR2 X2 CLK VDD VDD sg13_lv_pmos w=2u l=0.3u
+XMR3 FALLP CLK VDD VDD sg13_lv_pmos w=1u l=0.3u
+XMR4 FALLN CLK VDD VDD sg13_lv_pmos w=1u l=0.3u
 
 * OUTPUT INVERTERS
 * Inverters keep the latch nodes' load the same in either state of the SR latch, which would

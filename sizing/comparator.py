@@ -3,42 +3,77 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.gmid import lookup  # noqa: E402
+from sizing.gmid import lookup, table  # noqa: E402
 
-CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+CORNERS = {"typ": 1.2, "slow_hot": 1.08, "slow_cold": 1.08, "fast_cold": 1.32}
 
-AVT_MV_UM = 4.0  # Pelgrom coefficient of sg13_lv_nmos
-PAIR_W_UM = 24.0
-PAIR_L_UM = 3.0
+# Mismatch of sg13_lv_nmos in the kit's statistical models
+AVT_MV_UM = 3.9
+SIGMA_DL_NM = 2.0
+
+PAIR_W_UM = 60.0
+PAIR_L_UM = 2.0
+TAIL_W_UM = 2.0
+TAIL_L_UM = 1.0
+LATCH_W_UM = 24.0
+LATCH_L_UM = 1.0
 FILTER_R_OHM = 2.0e3  # rppd w=1u l=7.5u
 MIM_F_PER_UM2 = 1.5e-15
-MIM_SIDE_UM = 36.5
+FILTER_MIM_SIDE_UM = 36.5
+X_MIM_SIDE_UM = 20.0
 TAU_LIMIT_NS = 7.0
+OFFSET_LIMIT_MV = 0.7
+
+
+def tail_current(corner, vdd):
+    """Drain current of the clocked tail with its gate at VDD."""
+    data = table("nmos", corner)
+    pick = np.isclose(data["l_um"], TAIL_L_UM)
+    return float(np.interp(vdd, data["vgs"][pick], data["id_per_w"][pick])) * TAIL_W_UM * 1e-6
+
+
+def pair_gm_id(corner, current):
+    """gm/ID of one pair device carrying half the tail current."""
+    data = table("nmos", corner)
+    pick = np.isclose(data["l_um"], PAIR_L_UM)
+    density = current / 2 / (PAIR_W_UM * 1e-6)
+    order = np.argsort(data["id_per_w"][pick])
+    return float(np.interp(density, data["id_per_w"][pick][order], data["gm_id"][pick][order]))
 
 
 def main():
+    # PAIR MISMATCH
     area = PAIR_W_UM * PAIR_L_UM
     sigma_vt = AVT_MV_UM / area ** 0.5 * 2 ** 0.5
-    print(f"pair w={PAIR_W_UM:g}u l={PAIR_L_UM:g}u, WL {area:.0f} um2, "
-          f"dVT sigma {sigma_vt:.2f} mV (limit 0.7 mV)")
+    latch_vt = AVT_MV_UM / (LATCH_W_UM * LATCH_L_UM) ** 0.5 * 2 ** 0.5
+    print(f"pair w={PAIR_W_UM:g}u l={PAIR_L_UM:g}u, WL {area:.0f} um2, dVT sigma {sigma_vt:.2f} mV")
+    print(f"latch nmos w={LATCH_W_UM:g}u l={LATCH_L_UM:g}u, dVT sigma {latch_vt:.2f} mV before the preamp gain")
 
-    # Gate capacitance from the 2 um table, scaled by length
-    mim = MIM_F_PER_UM2 * MIM_SIDE_UM ** 2
+    # EVALUATION CURRENT AND PREAMP GAIN
+    # The kit draws L with an absolute 2 nm sigma, so the pair's length term is dL/L over gm/ID.
+    for corner, vdd in CORNERS.items():
+        current = tail_current(corner, vdd)
+        gm_id = pair_gm_id(corner, current)
+        length_term = SIGMA_DL_NM * 2 ** 0.5 * 1e-3 / PAIR_L_UM / gm_id * 1e3
+        latch_vgs = lookup("nmos", corner, LATCH_L_UM, 10.0)["vgs"]
+        gain = gm_id * latch_vgs
+        total = (sigma_vt ** 2 + length_term ** 2 + (latch_vt / gain) ** 2) ** 0.5
+        print(f"  {corner:9s} tail {current * 1e6:4.0f} uA, pair gm/ID {gm_id:4.1f}, dL term {length_term:.2f} mV, "
+              f"preamp gain about {gain:.1f}, offset sigma about {total:.2f} mV (target {OFFSET_LIMIT_MV:g})")
+
+    # INPUT FILTER
+    # Gate capacitance counts in full, although the pair only inverts during evaluation
+    mim = MIM_F_PER_UM2 * FILTER_MIM_SIDE_UM ** 2
+    x_mim = MIM_F_PER_UM2 * X_MIM_SIDE_UM ** 2
     for corner in CORNERS:
-        figures = lookup("nmos", corner, 2.0, 8.0)
-        gate = figures["cgg_per_w"] * PAIR_W_UM * 1e-6 * PAIR_L_UM / 2.0
+        gate = lookup("nmos", corner, PAIR_L_UM, 12.0)["cgg_per_w"] * PAIR_W_UM * 1e-6
         scale = 1.1 if corner.startswith("slow") else (0.9 if corner == "fast_cold" else 1.0)
         tau = FILTER_R_OHM * scale * (gate + mim * scale) * 1e9
-        kick = gate / (gate + mim)
         print(f"  {corner:9s} Cgg {gate * 1e15:4.0f} fF, MIM {mim * scale * 1e15:5.0f} fF, "
-              f"tau {tau:.1f} ns (limit {TAU_LIMIT_NS:g}), tail step reaching the gate {kick * 100:.0f} %")
-
-    # Input CM 0.95 to 1.25 V leaves the tail node this high at the start of evaluation
-    for corner in CORNERS:
-        figures = lookup("nmos", corner, 2.0, 8.0)
-        print(f"  {corner:9s} pair VGS {figures['vgs']:.3f} V, tail node {0.95 - figures['vgs']:.2f} V "
-              f"at 0.95 V input, pair VDS,sat {figures['vdsat']:.3f} V")
+              f"tau {tau:.1f} ns (limit {TAU_LIMIT_NS:g}), X node MIM {x_mim * scale * 1e15:.0f} fF")
 
 
 if __name__ == "__main__":
