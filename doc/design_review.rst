@@ -24,44 +24,53 @@ column names the run that closed a row, or says what is still missing.
      - Blocks tia_bandwidth
      - The pair and the negcap cell take their current from PMOS sources mirrored from the bias.
        R_D only sets the common mode with the source resistor.
-     - tia_ac.bw_ghz at slow_hot, and a one-off .op of the pair at the four corners. Open.
+     - tia_ac.bw_ghz at slow_hot, and a one-off .op of the pair at the four corners (tia_op).
+       Open: on the schematic tia_ac gives 1.88 GHz at slow_hot, above the specification's
+       1.8 GHz but under the plan's 2.0 GHz, and tia_op gives A = 4.05 there against 4.5.
    * - R2
      - The input Miller capacitance (1 + A)·C_gd was left out of C_T, which is then about 410 fF.
      - Blocks tia_bandwidth and eye_opening
      - C_T,eff is budgeted at 350 fF per input with the Miller term, and the pair is sized at a
        moderate gm/ID.
-     - A one-off .ac of the input admittance at 1 GHz, tia_ac and link.eye_mv at slow_hot. Open.
+     - A one-off .ac of the input admittance at 1 GHz (tia_yin), tia_ac and link.eye_mv at
+       slow_hot. Met on the schematic: C_T,eff 306 fF at typ and 292 fF at slow_hot, and a
+       221 mV eye at slow_hot. Open for the extracted TIA.
    * - R3
      - PTAT tails into rppd loads leave the LA tails about 5 mV at slow_hot.
      - Blocks chain_gain, eye_opening and function
      - I_tail·R_L/2 stays at or below 0.25 V at slow_hot, pairs run at gm/ID of 10 or more, and
        every tail keeps 50 mV above V_DS,sat.
      - A one-off .op of every tail at the four corners and at fast, 105 C, 1.08 V, and
-       chain_ac.gain_dbohm at slow_hot. Open.
+       chain_ac.gain_dbohm at slow_hot (headroom). Met on the schematic: the least tail margin
+       is 50 mV (offset stage, slow_hot), 82 mV at fast, 105 C, 1.08 V, where LA3 drops 0.252 V.
    * - R4
      - A buffer pair in strong inversion leaves its tail in triode at slow_cold.
      - Costs gain margin
      - The buffer pair runs at gm/ID of 10 or more.
-     - The same .op listing at slow_cold. Open.
+     - The same .op listing at slow_cold (headroom). Met: the buffer tail has 184 mV.
    * - R5
      - LA pairs sized for speed give about 4 uA of input-referred offset sigma.
      - Blocks offset_after_trim
      - LA1 is its own cell with W·L of at least 9 um², the offset stage at least 10 um², both on
        2 mA tails.
      - A 300-sample DC mismatch run at typ (sigma at most 2.5 uA) and trim.offset_after_mv at every
-       corner. Open.
+       corner. Open: the 300-sample run of offset_dc gives 3.66 uA sigma. The kit's length
+       mismatch, drawn once a device, was the cause of most of the excess (doc/failures.rst).
    * - R6
      - A PTAT DAC unit gives too small a full scale at slow_cold.
      - Misses the DAC coverage of the specification
      - The DAC unit comes from a current flat in temperature going as 1/R, with a 6-unit pedestal
        on INP.
-     - A DC sweep of the DAC full scale at the four corners, and trim runs at 5 and 15 uA. Open.
+     - A DC sweep of the DAC full scale at the four corners (dac_dc), and trim runs at 5 and
+       15 uA. Open: dac_dc gives a step of 0.361 to 0.439 uA and a full scale of at least
+       22.75 uA, and the runs at 5 and 15 uA are not made yet.
    * - R7
      - A flat DAC step with a rising gain makes one LSB 7.6 mV at the output at slow_cold.
      - Costs offset margin
      - The gain window is 80.5 to 83.5 dBΩ at every corner, and the comparator pair is at least
        70 um².
-     - chain_ac.gain_dbohm at the four corners, chain_ac.lsb_mv, trim.offset_after_mv. Open.
+     - chain_ac.gain_dbohm at the four corners, chain_ac.lsb_mv, trim.offset_after_mv. Open
+       until trim runs at every corner; chain_ac holds 80.9 to 81.5 dBOhm.
    * - R8
      - A 10 ns comparator low-pass settles only 5 time constants before the comparator fires.
      - Costs offset margin
@@ -73,7 +82,8 @@ column names the run that closed a row, or says what is still missing.
      - Blocks tia_stability
      - The gate ends of R_F come out on FBP and FBN. tia_loop breaks both modes with Tian's probe,
        and a mode below unity reports 180° with its DC loop gain.
-     - tia_loop.pm_deg at the four corners, and the margin measurement's own tests. Open.
+     - tia_loop.pm_deg at the four corners, and the margin measurement's own tests
+       (tests/test_loop_margin.py). Met on the schematic, open for the extracted TIA.
    * - R10
      - The negcap margin was set at fast_cold, while cap wcs raises C1 at the slow corners.
      - Cosmetic
@@ -95,4 +105,5 @@ column names the run that closed a row, or says what is still missing.
      - Blocks offset_after_trim
      - The buffer's I·R/2 is lowered to about 0.12 V, and the project's row dac_step_at_output
        holds one DAC step at the output to 6.5 mV at every corner.
-     - chain_ac.lsb_mv at every corner. Open.
+     - chain_ac.lsb_mv at every corner, a row of the project (dac_step_at_output). The buffer
+       has 110 Ohm loads on 2 mA, 0.1 dB of gain at typ.
