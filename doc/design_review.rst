@@ -75,7 +75,9 @@ column names the run that closed a row, or says what is still missing.
      - A 10 ns comparator low-pass settles only 5 time constants before the comparator fires.
      - Costs offset margin
      - The low-pass has τ of at most 7 ns.
-     - The logic bench (not built yet) and trim.offset_after_mv at typ. Open.
+     - The logic bench (not built yet) and trim.offset_after_mv at typ. Open until the logic
+       bench exists; the low-pass is 2 kOhm on 2 pF, 5.5 ns at typ and 6.6 ns at slow_cold with the
+       pair's gate capacitance, and trim.offset_after_mv is at most 5.6 mV over 40 samples.
    * - R9
      - The TIA loop has no place to break it once drawn, and the common-mode loop may never reach
        unity gain.
@@ -88,7 +90,8 @@ column names the run that closed a row, or says what is still missing.
      - The negcap margin was set at fast_cold, while cap wcs raises C1 at the slow corners.
      - Cosmetic
      - C1 is sized at the slow corners.
-     - tia_loop.pm_deg at slow_hot and slow_cold. Open.
+     - tia_loop.pm_deg at slow_hot and slow_cold. Met on the schematic, open for the extracted
+       TIA.
    * - R11
      - A 1 mA offset stage cannot drive la1's input at 6 GHz.
      - Costs bandwidth margin

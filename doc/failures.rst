@@ -78,6 +78,26 @@ Comparator input kick
    0.5 pF (comparator_dev). MIM capacitors of 2 pF now hold the gates, with the filter resistor cut
    to 2 kOhm to keep tau within 7 ns.
 
+Comparator offset set by its latch
+   The first comparator's offset sigma was about 15 mV (comparator_offset, typ). Its hard tail
+   switch left the pair at about 0.6 V of overdrive, and the pair's channel charge kicked the bare
+   drain nodes above VDD, so the pair had a gain near 1 and the 4u/0.13u latch NMOS, with the
+   kit's 2 nm length mismatch, set the offset. A current-limiting tail (pair at gm/ID 11), 0.6 pF on
+   X1 and X2 and 24u/1u latch devices give 0.65 mV over 30 samples at typ.
+
+A long and narrow latch made it worse
+   A 2u/4u latch gave 2.9 mV sigma with a 2.6 mV mean, because the latch's share goes as its
+   threshold mismatch times its gm/ID. The latch stays wide at L = 1 um.
+
+Comparator offset bench at a fixed common mode
+   The offset bench held the input common mode at 1.08 V, which is the whole supply at the slow
+   corners, and five samples at slow_hot gave 1.4 mV sigma. At VDD - 0.12 V, where the buffer
+   output sits, the same samples give 0.95 mV.
+
+Comparator too slow for a 20 MHz bench
+   With a 1u/1u tail, resolving 1 mV took 28 ns at slow_hot, longer than the evaluation phase of the
+   20 MHz offset bench. A 2u tail resolves in 15 ns.
+
 Whole receiver
 --------------
 

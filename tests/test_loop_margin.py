@@ -1,13 +1,36 @@
+import json
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "measure" / "loop_margin.py"
+
+
+def write_loop(path, case):
+    """Two-pole return ratios of both modes in the column layout that tia_loop.sp writes."""
+    freq = np.logspace(6, 11, 401)
+    columns = [freq, freq]
+    for mode in ("dm", "cm"):
+        loop = case[mode]["dc"] * np.ones_like(freq, dtype=complex)
+        for pole in case[mode]["poles_hz"]:
+            loop /= 1 + 1j * freq / pole
+        columns += [loop.real, loop.imag]
+    rows = np.column_stack(columns)
+    header = " frequency freq t_dm_re t_dm_im t_cm_re t_cm_im"
+    np.savetxt(path, rows, fmt="%.10e", header=header, comments="")
+    return path
+
+
+@pytest.fixture
+def network(tmp_path):
+    cases = json.loads((CASES / "loop_cases.json").read_text())
+    return lambda name: write_loop(tmp_path / f"{name}.txt", cases[name])
 
 
 def run(path):
@@ -16,18 +39,18 @@ def run(path):
     return result.returncode, {name: float(value) for name, value in figures.items()}
 
 
-def test_two_pole_margin():
+def test_two_pole_margin(network):
     # T0 = sqrt(101)*sqrt(2), poles at 100 MHz and 1 GHz: |T| = 1 at 1 GHz,
     # PM = 180 - atan(10) - atan(1) = 50.71 deg
-    code, figures = run(CASES / "loop_two_pole.txt")
+    code, figures = run(network("two_pole"))
     assert code == 0
     assert figures["pm_dm_deg"] == pytest.approx(50.71, abs=0.3)
     assert figures["fc_dm_ghz"] == pytest.approx(1.0, rel=0.02)
     assert figures["pm_deg"] == pytest.approx(50.71, abs=0.3)
 
 
-def test_never_unity_reports_180_and_dc_gain():
-    code, figures = run(CASES / "loop_never_unity.txt")
+def test_never_unity_reports_180_and_dc_gain(network):
+    code, figures = run(network("never_unity"))
     assert code == 0
     assert figures["pm_dm_deg"] == 180
     assert figures["pm_cm_deg"] == 180
@@ -36,10 +59,10 @@ def test_never_unity_reports_180_and_dc_gain():
     assert figures["pm_deg"] == 180
 
 
-@pytest.mark.parametrize("case, lower, higher", [("loop_dm_lower.txt", "dm", "cm"),
-                                                  ("loop_cm_lower.txt", "cm", "dm")])
-def test_lower_margin_is_picked(case, lower, higher):
-    code, figures = run(CASES / case)
+@pytest.mark.parametrize("case, lower, higher", [("dm_lower", "dm", "cm"),
+                                                  ("cm_lower", "cm", "dm")])
+def test_lower_margin_is_picked(network, case, lower, higher):
+    code, figures = run(network(case))
     assert code == 0
     assert figures[f"pm_{lower}_deg"] == pytest.approx(40, abs=0.3)
     assert figures[f"pm_{higher}_deg"] == pytest.approx(60, abs=0.3)

@@ -38,6 +38,25 @@ The tests of the project's own measurement code:
 
 `make signoff` runs every row at every corner, as CI does (`.ci/run`).
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
+| INP | in | signal photodiode cathode; photocurrent is drawn out of the pin |
+| INN | in | blocked dummy photodiode cathode, and the DAC output |
+| OUTP, OUTN | out | CML to the SerDes, 100 fF a side |
+| EN | in | receiver enable; low turns the bias and every tail off |
+| TRIM_CLK | in | trim and comparator clock, 10 MHz |
+| RST_N | in | asynchronous reset of the search, code 0 |
+| TRIM_EN | in | a rising edge starts one search; the code is held afterwards |
+| TRIM_DONE | out | high once the code is final |
+| TRIM_CODE[5:0] | out | the current code |
+
+The analog top level `cells/rx.sp` carries the trim logic's pins as CODE5 to CODE0 (from the
+logic) and CMP (to the logic). In the link and trim benches `rtl/trim_sar.sv` runs in Icarus
+through ngspice's d_cosim, and its code reaches the DAC switches through kit standard cells.
+
 ## Layout of the project
 
 | Folder | Contents |
