@@ -46,5 +46,27 @@ meas ac stage_la1_db find la1_db at=100meg
 meas ac stage_la2_db find la2_db at=100meg
 meas ac stage_la3_db find la3_db at=100meg
 meas ac stage_buffer_db find buffer_db at=100meg
+
+* STAGE POLES, EACH STAGE LOADED BY THE NEXT
+let offset_corner = stage_offset_db - 3
+let la1_corner = stage_la1_db - 3
+let la2_corner = stage_la2_db - 3
+let la3_corner = stage_la3_db - 3
+let buffer_corner = stage_buffer_db - 3
+meas ac offset_pole when offset_db=offset_corner fall=1 from=100meg
+meas ac la1_pole when la1_db=la1_corner fall=1 from=100meg
+meas ac la2_pole when la2_db=la2_corner fall=1 from=100meg
+meas ac la3_pole when la3_db=la3_corner fall=1 from=100meg
+meas ac buffer_pole when buffer_db=buffer_corner fall=1 from=100meg
+let pole_offset_ghz = offset_pole / 1e9
+let pole_la1_ghz = la1_pole / 1e9
+let pole_la2_ghz = la2_pole / 1e9
+let pole_la3_ghz = la3_pole / 1e9
+let pole_buffer_ghz = buffer_pole / 1e9
+echo "pole_offset_ghz = $&pole_offset_ghz"
+echo "pole_la1_ghz = $&pole_la1_ghz"
+echo "pole_la2_ghz = $&pole_la2_ghz"
+echo "pole_la3_ghz = $&pole_la3_ghz"
+echo "pole_buffer_ghz = $&pole_buffer_ghz"
 .endc
 .end

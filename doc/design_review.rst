@@ -96,7 +96,8 @@ column names the run that closed a row, or says what is still missing.
      - A 1 mA offset stage cannot drive la1's input at 6 GHz.
      - Costs bandwidth margin
      - The offset stage has a 2 mA tail and a pole of at least 6 GHz.
-     - A one-off .ac of the offset stage loaded by la1 at typ and slow_hot. Open.
+     - A one-off .ac of the offset stage loaded by la1 at typ and slow_hot, now printed by
+       chain_ac. Open: the pole is 5.7 GHz at typ and 5.5 GHz at slow_hot against 6 GHz.
    * - R12
      - Slow ramps before the data multiply the transient run time.
      - Costs CI time
