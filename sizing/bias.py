@@ -1,5 +1,3 @@
-"""Sizes of the bias cell: beta multipliers, start-up, cascoded sink, the flat DAC reference and the chain tails."""
-
 import sys
 from pathlib import Path
 
@@ -21,6 +19,8 @@ I_FOLLOW = 5e-6
 I_FLAT = 8e-6
 I_DAC = 3.2e-6
 FLAT_SHARE = 0.72  # V_GS/R share of IREF_DAC that cancels the PTAT slope
+NETLIST_DQ_W_UM = 2.28
+NETLIST_DP_W_UM = 0.81
 
 
 def at_density(device, corner, id_per_w):
@@ -66,7 +66,14 @@ def main():
     print(f"IREF_DAC {I_DAC * 1e6:.1f} uA: XMDQ w={flat_w:.2f}u from the 8 uA branch, "
           f"XMDP w={ptat_w:.2f}u from the core")
     print("The netlist takes R_S l=17.5u and R2 l=76u from the start-up and flatness runs, and")
-    print("XMDQ and XMDP scaled by 0.95 so the DAC step sits mid-window over the corners")
+    print(f"XMDQ w={NETLIST_DQ_W_UM}u ({NETLIST_DQ_W_UM / flat_w:.2f}x) and XMDP w={NETLIST_DP_W_UM}u "
+          f"({NETLIST_DP_W_UM / ptat_w:.2f}x), so the DAC step sits mid-window over the corners")
+
+    # Cascoded copy of the core for the chain, and the cascoded sink for IBP_TIA
+    print(f"Chain core XMG1 w={CORE_NMOS_W_UM:g}u, XMG2 w={K * CORE_NMOS_W_UM:g}u, l={L_UM:g}u, "
+          f"XRG as R_S, cascodes XMGC1 w=5u and XMGC2 w=40u at l=0.5u")
+    print(f"IBP_TIA sink XMTIAP and XMTIAC w={CORE_NMOS_W_UM:g}u l={L_UM:g}u, 4:1 on XMREF w=10u "
+          f"carrying a 10 uA copy (XMPS w=10u)")
     chain_mix()
 
 

@@ -1,5 +1,3 @@
-"""Sizes of the StrongARM comparator, its input filter and their offset."""
-
 import sys
 from pathlib import Path
 
@@ -20,6 +18,7 @@ TAIL_W_UM = 2.0
 TAIL_L_UM = 1.0
 LATCH_W_UM = 24.0
 LATCH_L_UM = 1.0
+LATCH_PMOS_W_UM = 8.0
 FILTER_R_OHM = 2.0e3  # rppd w=1u l=7.5u
 MIM_F_PER_UM2 = 1.5e-15
 FILTER_MIM_SIDE_UM = 36.5
@@ -51,6 +50,8 @@ def main():
     latch_vt = AVT_MV_UM / (LATCH_W_UM * LATCH_L_UM) ** 0.5 * 2 ** 0.5
     print(f"pair w={PAIR_W_UM:g}u l={PAIR_L_UM:g}u, WL {area:.0f} um2, dVT sigma {sigma_vt:.2f} mV")
     print(f"latch nmos w={LATCH_W_UM:g}u l={LATCH_L_UM:g}u, dVT sigma {latch_vt:.2f} mV before the preamp gain")
+    print(f"latch pmos w={LATCH_PMOS_W_UM:g}u l={LATCH_L_UM:g}u, tail w={TAIL_W_UM:g}u l={TAIL_L_UM:g}u, "
+          f"reset pmos w=2u (X nodes) and w=1u (latch) at l=0.3u")
 
     # EVALUATION CURRENT AND PREAMP GAIN
     # The kit draws L with an absolute 2 nm sigma, so the pair's length term is dL/L over gm/ID.

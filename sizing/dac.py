@@ -1,5 +1,3 @@
-"""Sizes of the trim DAC, and its netlist with `--netlist` (cells/dac.sp is written from it)."""
-
 import sys
 from pathlib import Path
 
@@ -62,6 +60,7 @@ def report():
     print(f"switches bit 0 to {BITS - 1}: w = {widths}, l={SWITCH_L_UM}u, gates at the rails")
 
 
+# cells/dac.sp is written by `python3 -m sizing.dac --netlist`
 def netlist():
     unit = f"w={UNIT_W_UM}u l={UNIT_L_UM}u"
     def switch(units):
