@@ -73,16 +73,20 @@ def netlist():
              "",
              "* REFERENCE",
              f"XMREF IREF IREF VSS VSS sg13_lv_nmos w={UNIT_W_UM * REFERENCE_UNITS:g}u l={UNIT_L_UM}u "
-             f"ng={REFERENCE_UNITS}"]
+             f"ng={REFERENCE_UNITS}  ; {REFERENCE_UNITS} units on {REFERENCE_UNITS * UNIT_A * 1e6:.1f} uA of IREF_DAC"]
     for k in reversed(range(BITS)):
         lines += ["", f"* BIT {k}"]
-        lines += [f"XMSN{k} INN D{k} GROUP{k} VSS sg13_lv_nmos {switch(2 ** k)}",
+        note = "  ; width follows the group current, under 0.1 V drop" if k == BITS - 1 else ""
+        lines += [f"XMSN{k} INN D{k} GROUP{k} VSS sg13_lv_nmos {switch(2 ** k)}{note}",
                   f"XMSV{k} VDD DB{k} GROUP{k} VSS sg13_lv_nmos {switch(2 ** k)}"]
-        lines += [f"XMU{k}_{j} GROUP{k} IREF VSS VSS sg13_lv_nmos {unit}" for j in range(2 ** k)]
+        note = "  ; 0.4 uA unit, 8 um long for a 2.5 % sigma" if k == BITS - 1 else ""
+        lines += [f"XMU{k}_{j} GROUP{k} IREF VSS VSS sg13_lv_nmos {unit}{note if j == 0 else ''}"
+                  for j in range(2 ** k)]
     lines += ["", "* PEDESTAL",
               f"XMSP INP VDD PEDESTAL VSS sg13_lv_nmos {switch(PEDESTAL_UNITS)}"]
     lines += [f"XMP{j} PEDESTAL IREF VSS VSS sg13_lv_nmos {unit}" for j in range(PEDESTAL_UNITS)]
-    lines += ["", "* INP DUMMY SWITCHES"]
+    lines += ["", "* INP DUMMY SWITCHES",
+              "* Held off, they give INP the switch capacitance that INN sees."]
     lines += [f"XMD{k} INP VSS DUMMY{k} VSS sg13_lv_nmos {switch(2 ** k)}" for k in reversed(range(BITS))]
     lines += [f"XMDV{k} VDD VSS DUMMY{k} VSS sg13_lv_nmos {switch(2 ** k)}" for k in reversed(range(BITS))]
     lines += [".ends"]
