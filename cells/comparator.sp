@@ -2,7 +2,7 @@
 
 * INPUT LOW-PASS
 * The MIM capacitors hold the gates against the channel charge that the pair draws at each
-* decision. tau is about 5 ns with the pair's gate.
+* decision. tau is 5.5 ns at typ and 6.6 ns at slow_cold with the pair's gate.
 XRP INP FILTP VSS rppd w=1u l=7.5u
 XRN INN FILTN VSS rppd w=1u l=7.5u
 XCP FILTP VSS cap_cmim w=36.5u l=36.5u

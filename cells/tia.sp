@@ -20,7 +20,7 @@ XRFN OUTN FBN VSS rppd w=1u l=6u
 * LOADS
 * R_D is low on purpose. Its fixed conductance keeps the gain from rising at the cold corners,
 * where the negcap would otherwise peak the response.
-XRDP VDD OUTP VSS rppd w=1u l=6u                        $ 1.6 kohm, carries 0.17 to 0.35 mA
+XRDP VDD OUTP VSS rppd w=1u l=6u                        $ 1.6 kohm, carries 0.16 to 0.35 mA
 XRDN VDD OUTN VSS rppd w=1u l=6u
 XMB IBP IBP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XMLPA OUTP IBP VDD VDD sg13_lv_pmos w=11u l=0.13u ng=4  $ 11 units of 3 um in three devices; short L keeps V_SD,sat low at slow_hot
