@@ -18,14 +18,6 @@ XM2C OUTP INN TAIL VSS sg13_lv_nmos w=17.5u l=0.13u ng=2
 XM2D OUTP INN TAIL VSS sg13_lv_nmos w=17.5u l=0.13u ng=2
 
 * TAIL
-* The mirror's main branch sits at the tail's own V_DS. A replica of the pair at the pair's
-* current density, its gates on the inputs, holds the branch drain one pair V_GS below the
-* input common mode, as the pair holds the tail. A 2 um tail alone moves 10 % over the supply.
-* The diode side is a level shift and a fifth of the current, so it keeps a fifth of that error.
-XMT TAIL GATE VSS VSS sg13_lv_nmos w=2500u l=2u ng=250  ; x62.5 of the 32 uA branch, 2 mA
-XMD BRANCH GATE VSS VSS sg13_lv_nmos w=40u l=2u ng=4  ; 32 uA
-XMDS GATE GATE VSS VSS sg13_lv_nmos w=10u l=2u ng=1  ; 8 uA
-XMS IB IB GATE VSS sg13_lv_nmos w=2u l=1u  ; 0.4 to 0.48 V above GATE, so the replica stays in saturation
-XMRP IB INP BRANCH VSS sg13_lv_nmos w=1.12u l=0.13u
-XMRN IB INN BRANCH VSS sg13_lv_nmos w=1.12u l=0.13u
+XMT TAIL IB VSS VSS sg13_lv_nmos w=1600u l=2u ng=200  ; x50, 2 mA, 2 um long so the ratio holds as V_DS moves
+XMD IB IB VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 .ends
