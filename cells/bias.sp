@@ -56,8 +56,8 @@ XMGOFFC SHIELD ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMGOFFK KICK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * CHAIN OUTPUTS
-* Each tail current is 58 % cascoded PTAT/R, 21 % V_GS/R and 21 % from the first core, about
-* T^0.75/R. Pairs in moderate inversion keep gm*R_L flat on that, within 0.3 dB over the corners.
+* Each tail current is 78 % cascoded PTAT/R and 22 % V_GS/R, about T^0.75/R. Pairs in
+* moderate inversion keep gm*R_L flat on that, within 0.7 dB over the corners.
 XMOS IBN_OS MIRROR VDD VDD sg13_lv_pmos w=33.4u l=1u ng=4
 XMOSF IBN_OS FLAT VDD VDD sg13_lv_pmos w=9.5u l=1u ng=2
 XMLA1 IBN_LA1 MIRROR VDD VDD sg13_lv_pmos w=33.4u l=1u ng=4

@@ -124,3 +124,12 @@ Input-referred offset twice the budget
    whatever its width, and at L = 0.13 um that alone is 2.3 mV of V_GS a device. The pairs and the
    TIA's PMOS sources are now split into two-finger devices, the finger groups of their layout,
    which brought 24 samples from 5.2 to 3.9 uA for about 0.13 GHz of TIA bandwidth at slow_hot.
+
+Chain gain follows the supply
+   At the crossings of the supply range, chain_ac gave 84.19 dBOhm and a 7.07 mV DAC step at
+   slow_cold with 1.32 V, and 79.96 dBOhm at typ and 78.31 dBOhm at fast_cold with 1.08 V. The 2 um
+   tail mirrors gain 10 % of current from 1.08 to 1.32 V, because the tail's V_DS follows the supply
+   while the diode's does not, and a longer L does not lower that slope. A mirror held at the
+   tail's V_DS by a replica of the pair cut the supply term from 3.3 to 2.1 dB, but dropped
+   fast_cold to 79.0 dBOhm, since the mirror error had been adding current at the fast corner. It
+   was reverted, and the crossings stay open until the tail bias follows the process corner.
