@@ -1,12 +1,8 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.gmid import table  # noqa: E402
+from sizing.gmid import CORNERS as CORNER_SETTINGS, table
 
-CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+CORNERS = list(CORNER_SETTINGS)
 
 I_REF = 40e-6
 K = 8

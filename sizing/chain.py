@@ -1,10 +1,6 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.gmid import lookup, table  # noqa: E402
+from sizing.gmid import lookup, table
 
 CORNER = "typ"
 I_BIAS = 40e-6

@@ -1,10 +1,6 @@
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sizing.gmid import lookup  # noqa: E402
-
-CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+from sizing.gmid import CORNERS, lookup
 
 UNIT_A = 0.4e-6
 REFERENCE_UNITS = 8

@@ -1,11 +1,7 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sizing.bias import FIRST_CORE  # noqa: E402
-from sizing.gmid import CORNERS, lookup  # noqa: E402
+from sizing.gmid import CORNERS, lookup
 
 # SIZES IN cells/tia.sp AND cells/negcap.sp
 PAIR_DEVICES, PAIR_DEVICE_W, PAIR_L = 4, 9e-6, 0.13      # XM1A to XM1D a side, ng=2 each
