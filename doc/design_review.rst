@@ -102,7 +102,7 @@ column names the run that closed a row, or says what is still missing.
      - Slow ramps before the data multiply the transient run time.
      - Costs CI time
      - The link and trim benches use a 200 ns ramp and start the search at 0.5 us.
-     - The wall time of the CI run, recorded in the README. Open.
+     - The wall time of the CI run, recorded in the README. Met: 758 s on 8 cores.
    * - S1
      - The buffer's own figures (2 mA, 200 Ω, gm/ID of 10) give about 5 dB, the chain about
        87 dBΩ and one DAC step 9 mV at the output, and no row caps the gain.

@@ -18,7 +18,30 @@ off-chip offset capacitors.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from the run of
+`signoff run signoff/receiver.toml` that `.ci/run` made on a clean clone of this project
+(SIGNOFF OPEN, 12.6 minutes of wall time on 8 cores). The offset rows hold 10 fixed-seed
+mismatch samples a corner; the other rows are nominal.
+
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| TIA transimpedance, dBΩ | ≥ 60 | 61.75 | 62.17 | 62.25 | 61.09 | schematic (extracted TIA not drawn yet) |
+| TIA bandwidth, GHz | ≥ 1.8 (stretch 2.2) | 2.23 | 1.88 | 1.94 | 2.53 | schematic (extracted TIA not drawn yet) |
+| TIA phase margin, lower of DM and CM, deg | ≥ 45 | 78.2 | 85.9 | 74.5 | 74.4 | schematic |
+| Conversion gain, dBΩ | ≥ 80 | 81.38 | 81.51 | 80.86 | 81.13 | schematic |
+| Gain peaking, dB | ≤ 1.5 | 0.38 | 0.38 | 0.39 | 0.37 | schematic |
+| Vertical eye, PRBS7 20 uA pp, mV | ≥ 140 | 212 | 204 | 184 | 208 | schematic, link transient |
+| Bit errors in 254 bits | 0 | 0 | 0 | 0 | 0 | schematic, link transient |
+| Power, mW | ≤ 30 | 12.7 | | | | schematic, link transient |
+| Offset after trim, worst of 10 samples, mV | ≤ 10 | 5.59 | 3.09 | 5.08 | 5.61 | schematic, trim transient |
+| Offset before trim, worst of 10 samples, mV | reported | 135 | 112 | 92 | 151 | schematic, trim transient |
+| Input-referred noise, uA rms | ≤ 1.0 | | 0.44 | | | schematic, .noise estimate |
+| Reference current after a 20 us ramp, uA | ≥ 20 | 36.7 | 42.3 | 24.8 | 33.3 | schematic |
+| One DAC step at the output, mV | ≤ 6.5 (project row) | 5.09 | 4.79 | 4.56 | 5.38 | schematic |
+
+The model rows (eye and BER from the model, agreement), the trim logic's own bench and its flow
+are not built yet; they and the open crossings of the supply range are listed in
+`signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -36,7 +59,9 @@ The tests of the project's own measurement code:
 
     make test
 
-`make signoff` runs every row at every corner, as CI does (`.ci/run`).
+`make signoff` runs every row at every corner, as CI does (`.ci/run`). A whole `.ci/run` on a
+clean clone took 758 s of wall time and 98 CPU minutes on 8 cores; the trim bench's 40
+mismatch runs and the four link transients take most of it.
 
 ## Ports
 
@@ -73,7 +98,8 @@ through ngspice's d_cosim, and its code reaches the DAC switches through kit sta
   TIA's PMOS sources are therefore written as several two-finger devices, the finger groups of
   their layout, and unit cells of the DAC as separate devices.
 - The chain tails take a current that is 78 % PTAT/R and 22 % V_GS/R from a second, cascoded
-  core, which holds the chain gain within 0.7 dB over the four corners.
+  core, which holds the chain gain within 0.7 dB over the four corners. It still moves about
+  3 dB across the supply range at one corner, which `signoff/pending` lists.
 
 ## Layout of the project
 
