@@ -13,7 +13,7 @@ off-chip offset capacitors.
  dummy PD  ─► INN ─┘     ▲                                                    └─► OUTN ─► SerDes 100 fF
                          │ DAC sinks k·0.4 uA from INN                              │ rppd low-pass
                          └──────────── trim search (SV) ◄── StrongARM ◄─────────────┘
- pedestal 6·0.4 uA from INP; bias: beta-multiplier with start-up, PTAT tails, flat DAC current
+ pedestal 6·0.4 uA from INP; bias: two beta-multipliers with start-up, PTAT/R tails, flat DAC current
 ```
 
 ## Results
