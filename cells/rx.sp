@@ -37,7 +37,7 @@ xcomparator OUTP OUTN clk_cmp cmp_q cmp_qb VDD VSS comparator
 xcmpout CMP cmp_q VDD VSS sg13g2_buf_1
 
 * ESTIMATED WIRE LOADS
-* Estimates from the floor plan, not extracted: 20 um between the TIA's inputs and the DAC,
+* Estimated for a compact placement, not extracted: 20 um between the TIA's inputs and the DAC,
 * about 30 um between stages and 60 um from the buffer to the SerDes pins, at 0.1 fF/um.
 cwire_inp INP VSS 2f
 cwire_inn INN VSS 2f

@@ -28,7 +28,7 @@ xoffset tiap tian osp osn vdd 0 ibn_os offset_stage
 xla1 osp osn la1p la1n vdd 0 ibn_la1 la1
 
 * ESTIMATED WIRE LOADS
-* Estimates from the floor plan, not extracted, as in cells/rx.sp
+* Estimated, not extracted, as in cells/rx.sp
 cwire_inp inp 0 2f
 cwire_inn inn 0 2f
 cwire_tiap tiap 0 3f
