@@ -69,8 +69,10 @@ column names the run that closed a row, or says what is still missing.
      - Costs offset margin
      - The gain window is 80.5 to 83.5 dBΩ at every corner, and the comparator pair is at least
        70 um².
-     - chain_ac.gain_dbohm at the four corners, chain_ac.lsb_mv, trim.offset_after_mv. Open
-       until trim runs at every corner; chain_ac holds 80.9 to 81.5 dBOhm.
+     - chain_ac.gain_dbohm at the four corners, chain_ac.lsb_mv, trim.offset_after_mv. Met on
+       the schematic at the four corners: 80.9 to 81.5 dBOhm, one LSB at most 5.4 mV at the
+       output, and at most 5.6 mV after trim over 40 samples. The supply crossings are open and
+       listed in signoff/pending.
    * - R8
      - A 10 ns comparator low-pass settles only 5 time constants before the comparator fires.
      - Costs offset margin
@@ -110,4 +112,5 @@ column names the run that closed a row, or says what is still missing.
      - The buffer's I·R/2 is lowered to about 0.12 V, and the project's row dac_step_at_output
        holds one DAC step at the output to 6.5 mV at every corner.
      - chain_ac.lsb_mv at every corner, a row of the project (dac_step_at_output). The buffer
-       has 110 Ohm loads on 2 mA, 0.1 dB of gain at typ.
+       has 110 Ohm loads on 2 mA and -0.3 to 0.3 dB of gain. Met at the four corners (4.6 to
+       5.4 mV); at 1.32 V the slow corners give 6.69 and 7.07 mV, listed in signoff/pending.
