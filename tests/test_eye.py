@@ -88,6 +88,13 @@ def test_pwl_edges_sit_on_bit_boundaries():
     assert points[4] == pytest.approx((1.425e-9, 0.0))
 
 
+def test_pwl_settles_to_the_average_after_the_last_bit():
+    points = current_pwl([1, 0], 1e-9, 0.4e-9, 50e-12, 0.0, 20e-6, settle=True)
+    assert points[-2] == pytest.approx((1.775e-9, 0.0))
+    assert points[-1] == pytest.approx((1.825e-9, 10e-6))
+    assert current_pwl([1, 0], 1e-9, 0.4e-9, 50e-12, 0.0, 20e-6)[-1] == pytest.approx((1.425e-9, 0.0))
+
+
 def test_stimulus_header_is_read():
     bits, start, unit = read_stimulus(CASES / "eye_stimulus.inc")
     assert len(bits) == 254 and start == pytest.approx(100e-9) and unit == pytest.approx(400e-12)
