@@ -1,40 +1,44 @@
-* Trim: power-up dark at code 0, then the search at 10 uA average light
+* Trim: power-up dark at code 0, then the search at the average light
 .include cells/rx.sp
 .include benches/harness/trim_logic.inc
 
 * SUPPLY RAMP AND SEQUENCE
-* TRIM_CLK runs from 100 ns, so the logic sees clock edges while RST_N is low and leaves the
-* unknown state; the eleventh and last rising edge at 1.1 us ends the search.
+* The supply ramps in 200 ns with EN low, and EN rises at 250 ns with RST_N. TRIM_EN follows
+* 1 us after EN, the wait that the restart time allows. TRIM_CLK runs from 100 ns, so the logic
+* sees clock edges while RST_N is low and leaves the unknown state; the last of its 19 rising
+* edges, at 1.9 us, ends the search.
 vsupply vdd_source 0 pwl(0 0 200n {vdd})
+venable en_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
-venable trim_en_source 0 pwl(0 0 450n 0 450.1n {vdd})
-vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 11)
-ilight inp 0 pwl(0 0 400n 0 401n 10u)
+vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd})
+vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 19)
+.param light=10u
+ilight inp 0 pwl(0 0 1200n 0 1201n {light})
 
 .control
 save v(outp) v(outn) v(vdd) v(trim_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100p 1200n
+tran 1n 2000n
 
-* BEFORE TRIM, DARK AT CODE 0
+* BEFORE TRIM, DARK AT CODE 0 AFTER THE RESTART
 let vdiff = v(outp) - v(outn)
-meas tran before_v avg vdiff from=350n to=390n
+meas tran before_v avg vdiff from=1150n to=1190n
 let offset_before_mv = abs(before_v) * 1000
 echo "offset_before_mv = $&offset_before_mv"
 
 * AFTER THE SEARCH
-* The last comparator decision is at 1150 ns; the output has settled again by 1160 ns.
-meas tran after_v avg vdiff from=1160n to=1195n
+* The last comparator decision is at 1950 ns; the output has settled again by 1960 ns.
+meas tran after_v avg vdiff from=1960n to=1995n
 let offset_after_mv = abs(after_v) * 1000
 echo "offset_after_mv = $&offset_after_mv"
 
-meas tran supply find v(vdd) at=1190n
-meas tran done_level find v(trim_done) at=1190n
-meas tran bit5 find v(code5) at=1190n
-meas tran bit4 find v(code4) at=1190n
-meas tran bit3 find v(code3) at=1190n
-meas tran bit2 find v(code2) at=1190n
-meas tran bit1 find v(code1) at=1190n
-meas tran bit0 find v(code0) at=1190n
+meas tran supply find v(vdd) at=1990n
+meas tran done_level find v(trim_done) at=1990n
+meas tran bit5 find v(code5) at=1990n
+meas tran bit4 find v(code4) at=1990n
+meas tran bit3 find v(code3) at=1990n
+meas tran bit2 find v(code2) at=1990n
+meas tran bit1 find v(code1) at=1990n
+meas tran bit0 find v(code0) at=1990n
 let half = supply / 2
 let code = 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let trim_done = done_level gt half

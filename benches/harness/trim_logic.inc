@@ -1,10 +1,10 @@
 * Receiver with its trim logic in Icarus, SerDes loads and photodiode capacitances.
-* The deck supplies vsupply's waveform, the light on inp, and the logic's sources.
+* The deck supplies vsupply's waveform, the light on inp, EN and the logic's sources.
 
 * RECEIVER
 rsupply vdd_source vdd 0.2
 xrx inp inn outp outn en trim_clk cmp code5 code4 code3 code2 code1 code0 vdd 0 rx
-ren en vdd 1k
+ren en en_source 1k
 cphotodiode inp 0 200f
 cdummy inn 0 200f
 cserdes_p outp 0 100f
