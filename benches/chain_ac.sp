@@ -1,4 +1,4 @@
-* Whole-chain conversion gain and peaking, DAC at code 31, 10 uA average light
+* Whole-chain conversion gain, peaking and stage poles, DAC at code 31, 10 uA average light
 .include cells/rx.sp
 .include benches/harness/fixed_code.inc
 .param code=31
@@ -6,20 +6,6 @@ ilight inp 0 dc 10u ac 1
 
 .control
 save v(outp) v(outn) v(xrx.tiap) v(xrx.tian) v(xrx.osp) v(xrx.osn) v(xrx.la1p) v(xrx.la1n) v(xrx.la2p) v(xrx.la2n) v(xrx.la3p) v(xrx.la3n)
-
-* ONE DAC STEP AT THE OUTPUT
-* A control variable carries the first offset across the new plot that the second op opens.
-op
-let offset_31 = v(outp) - v(outn)
-set offset_31 = "$&offset_31"
-alterparam code=32
-reset
-op
-let offset_32 = v(outp) - v(outn)
-let lsb_mv = abs($offset_31 - offset_32) * 1000
-echo "lsb_mv = $&lsb_mv"
-alterparam code=31
-reset
 
 * CONVERSION GAIN
 ac dec 40 10meg 30g

@@ -1,4 +1,4 @@
-* Input-referred offset current of the whole chain at 10 uA average light
+* Input-referred offset current and one DAC step at the output, 10 uA average light
 .include cells/rx.sp
 .include benches/harness/fixed_code.inc
 .param code=31
@@ -19,6 +19,8 @@ let step = $offset_31 - offset_32
 let input_offset_ua = 0.4 * $offset_31 / step
 let output_offset_mv = $offset_31 * 1000
 echo "input_offset_ua = $&input_offset_ua"
+let lsb_mv = abs(step) * 1000
 echo "output_offset_mv = $&output_offset_mv"
+echo "lsb_mv = $&lsb_mv"
 .endc
 .end
