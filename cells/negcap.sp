@@ -9,5 +9,5 @@ XMTN SN IBN VSS VSS sg13_lv_nmos w=128u l=0.5u ng=64
 XMP OUTP OUTN SP VSS sg13_lv_nmos w=20u l=0.2u ng=4     $ L = 0.2 um, half the C_gs of 0.3 um for 50 mV more V_GS
 XMN OUTN OUTP SN VSS sg13_lv_nmos w=20u l=0.2u ng=4
 
-XC1 SP SN cap_cmim w=6.2u l=6.2u                        $ 59 fF typ, 65 fF at cap wcs
+XC1 SP SN cap_cmim w=7u l=7u                            $ 75 fF typ, 83 fF at cap wcs; more peaks the TIA at -40 C and 1.32 V
 .ends negcap

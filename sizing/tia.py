@@ -17,7 +17,7 @@ TAIL_UNITS = NEGCAP_TAIL_W / NEGCAP_DIODE_W
 RPPD_SHEET = {"typ": 260.0, "slow_hot": 286.0, "slow_cold": 286.0, "fast_cold": 234.0}
 RF_SQUARES, RD_SQUARES = 6.0, 6.0                        # rppd w=1u l=6u both
 RS_SQUARES = 2.8 / 5.0                                   # rppd w=5u l=2.8u
-C1 = 59e-15                                              # cap_cmim 6.2 x 6.2 um at typ
+C1 = 75e-15                                              # cap_cmim 7 x 7 um at typ
 CAP_CORNER = {"typ": 1.0, "slow_hot": 1.1, "slow_cold": 1.1, "fast_cold": 0.9}
 SUPPLY = {name: corner[1] for name, corner in CORNERS.items()}
 BIAS = dict(zip(CORNERS, 40e-6 * np.r_[1.0, FIRST_CORE]))
