@@ -39,6 +39,39 @@ Lower R_D pulled the common mode down
    dropped the slow_hot output common mode to 0.766 V and with it the offset stage's tail margin.
    A shorter source resistor restored 0.782 V.
 
+Stronger negcap peaks at slow_cold
+   With the pre-layout allowance (10 fF on each input, 15 fF on each output), tia_ac gave
+   1.756 GHz at slow_hot. A 7.5 um C1 raised slow_hot to 1.90 GHz but peaked the TIA by 0.85 dB
+   at slow_cold, and 8.5 um by 2.5 dB. At slow_cold the pair runs at gm/ID 14 with its PMOS
+   sources well in saturation, so its gain is 4.96 against 4.08 at slow_hot, where the sources sit
+   60 mV above V_SD,sat. C1 is now 7 um (75 fF), which gives 1.87 GHz at slow_hot with the
+   allowance and 0.74 dB of TIA peaking at slow_cold, while the chain's peaking stays at 0.39 dB.
+
+Flat negcap current moved the peaking to the hot corner
+   Feeding the negcap tails from the V_GS/R branch instead of the PTAT core took the slow_cold
+   peaking from 0.85 to 0.58 dB, but slow_hot fell to 1.86 GHz, and a larger C1 that restored
+   2.0 GHz at slow_hot peaked another corner by 2.8 dB (tia_ac with the allowance, four corners).
+   The negcap stays on the PTAT core.
+
+Cascoded TIA pair starved its PMOS sources
+   An NMOS cascode on the input pair, its gate from a replica of the pair and R_S, was meant to
+   remove the pair's Miller capacitance. The output common mode rose to 0.83 V at slow_hot, the
+   PMOS sources kept only 8 to 23 mV above V_SD,sat, and the bandwidth fell to 1.26 to 1.82 GHz
+   over the corners (tia_ac with the allowance). The output node, whose capacitance the negcap
+   already cancels, is where the bandwidth is decided, so the Miller charge taken off the input
+   is not worth the headroom at 1.08 V.
+
+Wider PMOS sources cost more than their headroom gave
+   PMOS sources at 4 and 5 um a unit instead of 3 um held 74 to 84 mV above V_SD,sat at
+   slow_hot, but their drain capacitance took the bandwidth there from 1.82 to 1.77 and 1.73 GHz.
+
+A longer input pair trades offset for bandwidth
+   With mismatch on the TIA pair alone, offset_dc over 30 samples at typ gave 2.51 uA of
+   input-referred sigma at L = 0.13 um, 1.86 uA at L = 0.2 um with the same width and 1.09 uA at
+   L = 0.26 um and twice the width. At L = 0.2 um the output common mode fell to 0.75 V at
+   slow_hot and the bandwidth with the allowance to 1.78 GHz with 0.8 dB of peaking, below the
+   specification's 1.8 GHz before any wiring is drawn. The pair stays at L = 0.13 um.
+
 Offset stage, LA and buffer
 ---------------------------
 
