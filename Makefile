@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/receiver.toml
 
-.PHONY: all test link signoff tables sizes clean
+.PHONY: all test link signoff tables sizes layout clean
 
 all: build/trim_sar.vvp benches/stimulus/link_prbs7.inc
 
@@ -30,6 +30,20 @@ sizes:
 	for script in sizing/[a-z]*.py; do \
 	  case $$script in sizing/gmid.py|sizing/__init__.py) ;; *) $(PYTHON) -m sizing.$$(basename $$script .py) || exit 1;; esac; \
 	done
+
+# LAYOUT
+# KLayout generates each kit PCell once, in its own run, and the gdstk script places and wires them.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/tia.gds
+
+build/gds/tia.gds: layout/tia.py layout/pcell.py
+	mkdir -p build/gds/pcells
+	$(PYTHON) layout/tia.py --pcells | while read -r name pcell parameters; do \
+	  test -f build/gds/pcells/$$name.gds || $(KLAYOUT) -rd name=$$name -rd pcell=$$pcell \
+	    -rd params=$$parameters -rd output=build/gds/pcells/$$name.gds -r layout/pcell.py || exit 1; \
+	done
+	$(PYTHON) layout/tia.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,474 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+# SIZES
+# One line for twin devices of the P and N halves, or for one shared device, in the schematic's names.
+DEVICES = [
+    # group      P half       N half       PCell   w       l        ng
+    ("pair",     "XM1A",      "XM2A",      "nmos", "9u",   "0.13u", 2),
+    ("pair",     "XM1B",      "XM2B",      "nmos", "9u",   "0.13u", 2),
+    ("pair",     "XM1C",      "XM2C",      "nmos", "9u",   "0.13u", 2),
+    ("pair",     "XM1D",      "XM2D",      "nmos", "9u",   "0.13u", 2),
+    ("load",     "XMLPA",     "XMLNA",     "pmos", "11u",  "0.13u", 4),
+    ("load",     "XMLPB",     "XMLNB",     "pmos", "11u",  "0.13u", 4),
+    ("load",     "XMLPC",     "XMLNC",     "pmos", "11u",  "0.13u", 4),
+    ("supply",   "XMCPA",     "XMCNA",     "pmos", "12u",  "0.13u", 4),
+    ("supply",   "XMCPB",     "XMCNB",     "pmos", "12u",  "0.13u", 4),
+    ("mirror",   "XMB",       None,        "pmos", "3u",   "0.13u", 1),
+    ("feedback", "XRFP",      "XRFN",      "rppd", "1u",   "6u",    None),
+    ("drain",    "XRDP",      "XRDN",      "rppd", "1u",   "6u",    None),
+    ("source",   "XRS",       None,        "rppd", "5u",   "2.8u",  None),
+    ("negcap",   "XNC.XMP",   "XNC.XMN",   "nmos", "20u",  "0.2u",  4),
+    ("tail",     "XNC.XMTP",  "XNC.XMTN",  "nmos", "128u", "0.5u",  64),
+    ("diode",    "XNC.XMD",   None,        "nmos", "16u",  "0.5u",  8),
+    ("cap",      "XNC.XC1",   None,        "cmim", "6.2u", "6.2u",  None),
+]
+
+PCELLS = Path("build/gds/pcells")
+OUTPUT = Path("build/gds/tia.gds")
+
+LAYER = {
+    "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
+    "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+TWIN = {"OUTP": "OUTN", "INP": "INN", "FBP": "FBN", "SP": "SN"}
+TWIN.update({n: p for p, n in TWIN.items()})
+
+GRID = 0.005
+VIA = 0.19
+TRACK = 0.3
+PITCH = 0.6
+
+# DEVICE TABLE
+
+SIZE = {}
+GROUP = {}
+N_HALF = set()
+for group, p_name, n_name, pcell, w, l, ng in DEVICES:
+    for name in (p_name, n_name):
+        if name:
+            SIZE[name] = (pcell, w, l, ng)
+            GROUP.setdefault(group, []).append(name)
+    if n_name:
+        N_HALF.add(n_name)
+
+
+def um(value):
+    return float(value.rstrip("u"))
+
+
+def key(pcell, w, l, ng=None):
+    name = f"{pcell}_w{w}_l{l}" + (f"_ng{ng}" if ng else "")
+    return name.replace(".", "p")
+
+
+def dummy_of(group):
+    pcell, w, l, ng = SIZE[GROUP[group][0]]
+    return (pcell, f"{um(w) / ng:g}u", l, 1)
+
+
+def pcell_list():
+    sizes = set(SIZE.values()) | {dummy_of("pair"), dummy_of("negcap")}
+    sizes |= {("ptap1", "2u", "1u", None), ("ntap1", "2u", "1u", None)}
+    for pcell, w, l, ng in sorted(sizes, key=str):
+        parameters = {"w": w, "l": l} | ({"ng": str(ng)} if ng else {})
+        print(key(pcell, w, l, ng), pcell, json.dumps(parameters, separators=(",", ":")))
+
+
+def twin(net):
+    return TWIN.get(net, net)
+
+
+def interleave(*groups):
+    pairs = [(GROUP[g][2 * i], GROUP[g][2 * i + 1]) for g in groups for i in range(len(GROUP[g]) // 2)]
+    return [p if i % 2 == 0 else n for i, (p, n) in enumerate(pairs)]
+
+
+def nets(names, *terminals):
+    return {name: tuple(map(twin, terminals)) if name in N_HALF else terminals for name in names}
+
+
+# DRAWING HELPERS
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via(cell, x, y, bottom, top):
+    first, last = METALS.index(bottom), METALS.index(top)
+    for i in range(first, last):
+        square(cell, "v" + str(i + 1), x, y, VIA)
+    for i in range(first, last + 1):
+        square(cell, METALS[i], x, y, 0.29 if i in (first, last) else 0.38)
+
+
+class Shapes:
+    def __init__(self, boxes):
+        self.boxes = boxes
+
+    def on(self, layer):
+        return sorted(self.boxes.get(LAYER[layer], []))
+
+
+LIBRARY = {}
+
+
+def pcell(size):
+    name = key(*size)
+    if name not in LIBRARY:
+        cell = gdstk.read_gds(PCELLS / f"{name}.gds").cells[0]
+        boxes = {}
+        for polygon in cell.polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            box = (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
+            boxes.setdefault((polygon.layer, polygon.datatype), set()).add(box)
+        LIBRARY[name] = (cell, {k: sorted(v) for k, v in boxes.items()})
+    return LIBRARY[name]
+
+
+def place(cell, size, x, y, rotate=False):
+    master, boxes = pcell(size)
+    cell.add(gdstk.Reference(master, (snap(x), snap(y)), rotation=math.pi / 2 if rotate else 0))
+    moved = {}
+    for layer, items in boxes.items():
+        for x0, y0, x1, y1 in items:
+            if rotate:
+                x0, y0, x1, y1 = -y1, x0, -y0, x1
+            moved.setdefault(layer, []).append((x0 + x, y0 + y, x1 + x, y1 + y))
+    return Shapes({k: sorted(v) for k, v in moved.items()})
+
+
+# WIRING REGISTER
+# Tracks are horizontal Metal2, trunks vertical Metal3 and buses horizontal Metal4. A via is dropped
+# wherever a trunk crosses a track or a bus of its own net.
+
+TRACKS = []
+TRUNKS = []
+BUSES = []
+
+
+def track(cell, net, x0, x1, y, width=TRACK, mirrored=False):
+    rect(cell, "m2", x0, y - width / 2, x1, y + width / 2)
+    TRACKS.append((net, x0, x1, y))
+    if mirrored:
+        TRACKS.append((twin(net), x0, x1, -y))
+
+
+def trunk(net, x, y0, y1):
+    TRUNKS.append((net, x, min(y0, y1), max(y0, y1)))
+
+
+def bus(net, y, x0, x1):
+    BUSES.append((net, y, x0, x1))
+
+
+def wire(cell):
+    for net, x, y0, y1 in TRUNKS:
+        rect(cell, "m3", x - TRACK / 2, y0 - TRACK / 2, x + TRACK / 2, y1 + TRACK / 2)
+        for other, x0, x1, y in TRACKS:
+            if other == net and x0 + 0.15 <= x <= x1 - 0.15 and y0 <= y <= y1:
+                via(cell, x, y, "m2", "m3")
+        for other, y, x0, x1 in BUSES:
+            if other == net and x0 <= x <= x1 and y0 <= y <= y1:
+                via(cell, x, y, "m3", "m4")
+    for net, y, x0, x1 in BUSES:
+        rect(cell, "m4", x0 - TRACK / 2, y - TRACK / 2, x1 + TRACK / 2, y + TRACK / 2)
+
+
+def label(cell, net, metal, x, y):
+    number = LAYER[metal][0]
+    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=25))
+    cell.add(gdstk.rectangle((snap(x) - 0.1, snap(y) - 0.1), (snap(x) + 0.1, snap(y) + 0.1), layer=number, datatype=2))
+
+
+# ROWS
+
+class Row:
+    pass
+
+
+def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, space=0.5,
+            extend=(0.3, 0.3), gate_extend=(0.3, 0.3), mirrored=True):
+    """Places MOS devices side by side with their active bottoms at y, and wires sources and
+    drains to Metal2 tracks over the active and gates to tracks beyond a poly bar."""
+    row = Row()
+    devices = []
+    placed = []
+    order = ([None] if dummy else []) + names + ([None] if dummy else [])
+    for name in order:
+        size = dummy if name is None else SIZE[name]
+        shapes = place(cell, size, x, y)
+        placed.append(shapes)
+        fingers = sorted(set((b[0], b[2]) for b in shapes.on("poly")))
+        strips = sorted(set((b[0], b[2]) for b in shapes.on("m1")))
+        width = max(b[2] for b in shapes.boxes[(1, 0)]) - x
+        height = max(b[3] for b in shapes.boxes[(1, 0)]) - y
+        net = ("VSS", "VSS", "VSS") if name is None else terminals[name]
+        devices.append((name, net, fingers, strips, height))
+        x += width + space
+    implants = [b for shapes in placed for b in shapes.boxes.get((14, 0), [])]
+    if implants:
+        rect(cell, "psd", min(b[0] for b in implants), min(b[1] for b in implants),
+             max(b[2] for b in implants), max(b[3] for b in implants))
+    row.left = min(s[0][0] for *_, s, _ in devices)
+    row.right = max(s[-1][1] for *_, s, _ in devices)
+    row.x0, row.x1 = row.left - extend[0], row.right + extend[1]
+    height = min(d[4] for d in devices)
+    top = max(d[4] for d in devices)
+
+    # SOURCE AND DRAIN TRACKS
+    sd_nets = []
+    for name, (d, g, s), *_ in devices:
+        if name is not None:
+            for n in (s,) if diode else (s, d):
+                if n not in sd_nets:
+                    sd_nets.append(n)
+    pitch = height / len(sd_nets)
+    row.tracks = {}
+    for k, n in enumerate(sd_nets):
+        row.tracks[n] = y + pitch * (k + 0.5)
+        width = min(0.6, pitch - 0.3) if n in ("VDD", "VSS") else TRACK
+        track(cell, n, row.x0, row.x1, row.tracks[n], max(width, TRACK), mirrored)
+
+    # GATE BARS
+    edge = y + top + 0.25 if gate_side > 0 else y - 0.25
+    bar0, bar1 = sorted((edge, edge + 0.3 * gate_side))
+    bar = (bar0 + bar1) / 2
+    gate_nets = []
+    for name, (d, g, s), *_ in devices:
+        if g not in gate_nets:
+            gate_nets.append(g)
+    row.gates = {n: bar + gate_side * PITCH * k for k, n in enumerate(gate_nets)}
+    for n, yg in row.gates.items():
+        track(cell, n, row.left - gate_extend[0], row.right + gate_extend[1], yg, TRACK, mirrored)
+    if len(gate_nets) == 1:
+        rect(cell, "m1", devices[0][2][0][0] - 0.15, bar0, devices[-1][2][-1][1] + 0.15, bar1)
+
+    for name, (d, g, s), fingers, strips, height in devices:
+        end = y + height + 0.18 if gate_side > 0 else y - 0.18
+        for f0, f1 in fingers:
+            rect(cell, "poly", f0, end, f1, edge)
+            square(cell, "cont", (f0 + f1) / 2, bar, 0.16)
+        left = (fingers[0][0] + fingers[0][1]) / 2 - 0.15
+        right = (fingers[-1][0] + fingers[-1][1]) / 2 + 0.15
+        rect(cell, "poly", left, bar0, right, bar1)
+        middle = (left + right) / 2
+        tied = [strip for k, strip in enumerate(strips) if name is None or (diode and k % 2 == 1)]
+        left = min([left] + [x0 for x0, x1 in tied])
+        right = max([right] + [x1 for x0, x1 in tied])
+        rect(cell, "m1", left, bar0, right, bar1)
+        if len(gate_nets) == 1:
+            for f0, f1 in fingers[:: max(1, len(fingers) // 4)]:
+                via(cell, (f0 + f1) / 2, bar, "m1", "m2")
+        elif row.gates[g] == bar:
+            via(cell, middle, bar, "m1", "m2")
+        else:
+            rect(cell, "m1", middle - 0.125, bar, middle + 0.125, row.gates[g] + 0.145 * gate_side)
+            via(cell, middle, row.gates[g], "m1", "m2")
+
+        # strips: sources on even, drains on odd positions
+        for k, (x0, x1) in enumerate(strips):
+            centre = (x0 + x1) / 2
+            n = s if k % 2 == 0 else d
+            if (x0, x1) in tied:
+                rect(cell, "m1", x0, y + height if gate_side > 0 else bar0, x1, bar1 if gate_side > 0 else y)
+            else:
+                rect(cell, "m1", centre - 0.125, row.tracks[n] - 0.145, centre + 0.125, row.tracks[n] + 0.145)
+                via(cell, centre, row.tracks[n], "m1", "m2")
+    row.top = max(row.gates.values()) + TRACK / 2 if gate_side > 0 else y + top
+    row.bottom = y if gate_side > 0 else min(row.gates.values()) - TRACK / 2
+    return row
+
+
+def res_row(cell, names, terminals, x, y, space=0.7):
+    """Places rppd resistors upright side by side and gives each head a Metal2 pad."""
+    row = Row()
+    row.heads = {}
+    for name in names:
+        shapes = place(cell, SIZE[name], x, y)
+        heads = shapes.on("m1")
+        for (x0, y0, x1, y1), n in zip(heads, terminals[name]):
+            rect(cell, "m1", x0, y0, x1, y1)
+            via(cell, (x0 + x1) / 2, (y0 + y1) / 2, "m1", "m2")
+            track(cell, n, x0, x1, (y0 + y1) / 2, 0.3, mirrored=True)
+            row.heads.setdefault(name, []).append(((x0 + x1) / 2, (y0 + y1) / 2))
+        x = max(b[2] for b in shapes.on("m1")) + 0.2 + space
+    row.x1 = x - space
+    row.top = max(b[3] for b in heads)
+    return row
+
+
+def taps(cell, kind, x0, x1, y, net, gap, mirrored=True):
+    """A row of tap tiles 2 um wide from x0 to x1 with their bottom at y, under a Metal2 rail."""
+    count = max(2, int((x1 - x0 + gap) // (2 + gap)))
+    for k in range(count):
+        xk = x0 + k * (x1 - x0 - 2) / (count - 1)
+        place(cell, (kind, "2u", "1u", None), xk, y)
+        for x_via in (xk + 0.5, xk + 1.5):
+            via(cell, x_via, y + 0.5, "m1", "m2")
+    track(cell, net, x0, x1, y + 0.5, 0.6, mirrored)
+    return y + 0.5
+
+
+# FLOORPLAN
+
+def build():
+    half = gdstk.Cell("tia_half")
+    top = gdstk.Cell("tia")
+    axis_gap = 0.7
+    mirror_x = 1.5
+
+    # PMOS SOURCES
+    pmos = interleave("load", "supply")
+    loads = mos_row(half, pmos, nets(pmos, "OUTP", "IBP", "VDD"), mirror_x + 1.6, axis_gap, gate_extend=(2.0, 0.3))
+    ntap_y = taps(half, "ntap1", mirror_x - 1.2, loads.x1, loads.top + 0.4, "VDD", gap=2.0)
+    rect(half, "nwell", mirror_x - 1.5, 0, loads.x1 + 0.5, ntap_y + 0.75)
+
+    # FEEDBACK AND DRAIN RESISTORS
+    resistors = interleave("feedback", "drain")
+    heads = {n: ("OUTP", "FBP") if n in GROUP["feedback"] else ("OUTP", "VDD") for n in resistors}
+    heads = {n: tuple(map(twin, h)) if n in N_HALF else h for n, h in heads.items()}
+    res = res_row(half, resistors, heads, loads.x1 + 1.8, axis_gap + 0.6)
+
+    # INPUT PAIR
+    source_x = res.x1 + 1.0
+    pair_names = interleave("pair")
+    pair = mos_row(half, pair_names, nets(pair_names, "OUTP", "INP", "S"), source_x + 4.4, axis_gap,
+                   dummy=dummy_of("pair"))
+
+    # NEGCAP PAIR
+    negcap_names = interleave("negcap")
+    negcap = mos_row(half, negcap_names, nets(negcap_names, "OUTP", "OUTN", "SP"), pair.x1 + 1.2, axis_gap,
+                     dummy=dummy_of("negcap"))
+
+    # NEGCAP TAILS
+    tail_y = max(pair.top, negcap.top, res.top, ntap_y + 0.5) + 1.2
+    tail_names = interleave("tail")
+    tail = mos_row(half, tail_names, nets(tail_names, "SP", "IBN", "VSS"), 0.5, tail_y + 0.55, gate_side=-1)
+    ptap_y = taps(half, "ptap1", tail.x0, tail.x1, tail_y + 0.55 + 2.0 + 0.5, "VSS", gap=0.5)
+
+    top.add(gdstk.Reference(half))
+    top.add(gdstk.Reference(half, x_reflection=True))
+
+    # SHARED DEVICES ON THE AXIS
+    xmb = mos_row(top, ["XMB"], {"XMB": ("IBP", "IBP", "VDD")}, mirror_x, -1.5, diode=True, mirrored=False,
+                  extend=(1.0, 0.3))
+    xrs = place(top, SIZE["XRS"], source_x + 3.2, -2.5, rotate=True)
+    (s0, _, s1, _), (v0, _, v1, _) = sorted(xrs.on("m1"), reverse=True)
+    for x0, x1 in ((s0, s1), (v0, v1)):
+        rect(top, "m2", x0, -1.65, x1, 1.65)
+        for yv in (-1.5, 0, 1.5):
+            via(top, (x0 + x1) / 2, yv, "m1", "m2")
+    pair_source_x = pair.x0 + 1.0
+    track(top, "S", (s0 + s1) / 2 - 0.2, pair_source_x + 0.3, 0, 0.4)
+    track(top, "VSS", (v0 + v1) / 2 - 0.2, (v0 + v1) / 2 + 0.2, 0, 0.4)
+
+    diode = GROUP["diode"]
+    xmd = mos_row(top, diode, {diode[0]: ("IBN", "IBN", "VSS")}, negcap.x1 + 1.0, -1.0, diode=True,
+                  mirrored=False)
+
+    # WIRING
+    # Each differential trunk of the top half has its twin beside it, one pitch to the right.
+    def differential(net, x, y_same, y_twin):
+        trunk(net, x, -y_twin, y_same)
+        trunk(twin(net), x + PITCH, -y_same, y_twin)
+
+    bus("OUTP", 0.35, loads.x0, negcap.x1)
+    bus("OUTN", -0.35, loads.x0, negcap.x1)
+    bus("VDD", ntap_y, xmb.x0, res.x1)
+    bus("VDD", -ntap_y, xmb.x0, res.x1)
+
+    trunk("VDD", xmb.x0 + 0.3, -ntap_y, ntap_y)
+    trunk("VDD", loads.x0 + 0.3, -ntap_y, ntap_y)
+    trunk("VDD", loads.x1 - 0.3, -ntap_y, ntap_y)
+    ibp_x = (xmb.left + xmb.right) / 2
+    trunk("IBP", ibp_x, -loads.gates["IBP"], loads.gates["IBP"])
+    span = loads.x1 - loads.x0
+    differential("OUTP", loads.x0 + span * 0.4, loads.tracks["OUTP"], loads.tracks["OUTN"])
+
+    for name, ((xn, yn), (xf, yf)) in res.heads.items():
+        near, far = heads[name]
+        trunk(near, xn - 0.3, yn, 0.35 if near == "OUTP" else -0.35)
+        trunk(twin(near), xn + 0.3, -yn, 0.35 if twin(near) == "OUTP" else -0.35)
+        if far == "VDD":
+            trunk("VDD", xf, yf, ntap_y)
+            trunk("VDD", xf, -yf, -ntap_y)
+
+    span = pair.x1 - pair.x0
+    input_x = pair.x0 + span * 0.55
+    differential("OUTP", pair.x0 + span * 0.2, pair.tracks["OUTP"], pair.tracks["OUTN"])
+    differential("INP", input_x, pair.gates["INP"], pair.gates["INN"])
+    trunk("S", pair_source_x, -pair.tracks["S"], pair.tracks["S"])
+    trunk("VSS", pair.x1 - 0.4, -ptap_y, ptap_y)
+    trunk("VSS", (v0 + v1) / 2, -ptap_y, ptap_y)
+
+    span = negcap.x1 - negcap.x0
+    differential("OUTP", negcap.x0 + span * 0.25, negcap.tracks["OUTP"], negcap.gates["OUTN"])
+    trunk("SP", negcap.x1 - 0.4, negcap.tracks["SP"], tail.tracks["SP"])
+    trunk("SN", negcap.x1 - 0.4, -negcap.tracks["SP"], -tail.tracks["SP"])
+    trunk("VSS", negcap.x0 + 0.2, -ptap_y, ptap_y)
+
+    ibn_x = (xmd.x0 + xmd.x1) / 2
+    trunk("IBN", ibn_x, -tail.gates["IBN"], tail.gates["IBN"])
+    trunk("VSS", xmd.x1 - 0.3, -ptap_y, ptap_y)
+    wire(top)
+
+    # NEGCAP CAPACITOR
+    # The top plate reaches SP through a TopMetal1 tongue and an island of Metal5 beyond the
+    # bottom plate, which is SN.
+    c1 = place(top, SIZE["XNC.XC1"], xmd.x0, -3.1)
+    (p0, q0, p1, q1), = c1.on("tm1")
+    (m0, n0, m1, n1), = c1.on("m5")
+    island = n1 + 1.4
+    rect(top, "tm1", p0, q1 - 1.7, p1, island + 0.8)
+    rect(top, "m5", p0 + 0.5, island - 0.5, p1 - 0.5, island + 0.5)
+    for xv in (p0 + 1.5, p1 - 1.5):
+        square(top, "tv1", xv, island, 0.42)
+        via(top, xv, island, "m3", "m5")
+        rect(top, "m3", xv - 0.15, island, xv + 0.15, tail.tracks["SP"] + 0.15)
+        via(top, xv, tail.tracks["SP"], "m2", "m3")
+    for xv in (m0 + 1.0, m1 - 1.0):
+        via(top, xv, n0 + 0.3, "m3", "m5")
+        rect(top, "m3", xv - 0.15, -tail.tracks["SP"] - 0.15, xv + 0.15, n0 + 0.3)
+        via(top, xv, -tail.tracks["SP"], "m2", "m3")
+
+    # PORTS
+    label(top, "OUTP", "m4", negcap.x1, 0.35)
+    label(top, "OUTN", "m4", negcap.x1, -0.35)
+    label(top, "INP", "m3", input_x, 0)
+    label(top, "INN", "m3", input_x + PITCH, 0)
+    xf, yf = res.heads[GROUP["feedback"][0]][1]
+    label(top, "FBP", "m2", xf, yf)
+    label(top, "FBN", "m2", xf, -yf)
+    label(top, "VDD", "m4", xmb.x0 + 0.3, ntap_y)
+    label(top, "VSS", "m2", tail.x0 + 0.5, ptap_y)
+    label(top, "IBP", "m3", ibp_x, 0)
+    label(top, "IBN", "m3", ibn_x, 0)
+    return top
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--pcells"]:
+        pcell_list()
+    else:
+        cell = build()
+        library = gdstk.Library("tia")
+        library.add(cell, *cell.dependencies(True))
+        OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(OUTPUT)
