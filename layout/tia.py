@@ -42,8 +42,9 @@ TWIN.update({n: p for p, n in TWIN.items()})
 
 GRID = 0.005
 VIA = 0.19
-TRACK = 0.3
+TRACK = 0.2
 PITCH = 0.6
+SUPPLIES = ("VDD", "VSS", "S")
 
 # DEVICE TABLE
 
@@ -110,12 +111,14 @@ def square(cell, layer, x, y, size):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def via(cell, x, y, bottom, top):
+def via(cell, x, y, bottom, top, pads=True):
     first, last = METALS.index(bottom), METALS.index(top)
     for i in range(first, last):
         square(cell, "v" + str(i + 1), x, y, VIA)
-    for i in range(first, last + 1):
-        square(cell, METALS[i], x, y, 0.29 if i in (first, last) else 0.38)
+    for i in range(first + 1, last) if pads else ():
+        square(cell, METALS[i], x, y, 0.38)
+    for i in (first, last) if pads else ():
+        square(cell, METALS[i], x, y, 0.29)
 
 
 class Shapes:
@@ -171,24 +174,24 @@ def track(cell, net, x0, x1, y, width=TRACK, mirrored=False):
 
 
 def trunk(net, x, y0, y1):
-    TRUNKS.append((net, x, min(y0, y1), max(y0, y1)))
+    TRUNKS.append((net, snap(x), min(y0, y1), max(y0, y1)))
 
 
 def bus(net, y, x0, x1):
-    BUSES.append((net, y, x0, x1))
+    BUSES.append((net, snap(y), x0, x1))
 
 
 def wire(cell):
     for net, x, y0, y1 in TRUNKS:
-        rect(cell, "m3", x - TRACK / 2, y0 - TRACK / 2, x + TRACK / 2, y1 + TRACK / 2)
+        rect(cell, "m3", x - TRACK / 2, y0 - 0.15, x + TRACK / 2, y1 + 0.15)
         for other, x0, x1, y in TRACKS:
             if other == net and x0 + 0.15 <= x <= x1 - 0.15 and y0 <= y <= y1:
-                via(cell, x, y, "m2", "m3")
+                via(cell, x, y, "m2", "m3", pads=False)
         for other, y, x0, x1 in BUSES:
             if other == net and x0 <= x <= x1 and y0 <= y <= y1:
-                via(cell, x, y, "m3", "m4")
+                via(cell, x, y, "m3", "m4", pads=False)
     for net, y, x0, x1 in BUSES:
-        rect(cell, "m4", x0 - TRACK / 2, y - TRACK / 2, x1 + TRACK / 2, y + TRACK / 2)
+        rect(cell, "m4", x0 - 0.15, y - TRACK / 2, x1 + 0.15, y + TRACK / 2)
 
 
 def label(cell, net, metal, x, y):
@@ -233,20 +236,26 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
     top = max(d[4] for d in devices)
 
     # SOURCE AND DRAIN TRACKS
+    # Drains take the tracks nearest the axis, sources the one nearest the gate bar.
     sd_nets = []
     for name, (d, g, s), *_ in devices:
-        if name is not None:
-            for n in (s,) if diode else (s, d):
-                if n not in sd_nets:
-                    sd_nets.append(n)
+        if name is not None and not diode and d not in sd_nets:
+            sd_nets.append(d)
+    for name, (d, g, s), *_ in devices:
+        if name is not None and s not in sd_nets:
+            sd_nets.append(s)
+    if gate_side < 0:
+        sd_nets.reverse()
     pitch = height / len(sd_nets)
     row.tracks = {}
     for k, n in enumerate(sd_nets):
-        row.tracks[n] = y + pitch * (k + 0.5)
-        width = min(0.6, pitch - 0.3) if n in ("VDD", "VSS") else TRACK
+        row.tracks[n] = snap(y + pitch * (k + 0.5))
+        width = min(0.6, pitch - 0.4) if n in SUPPLIES else TRACK
         track(cell, n, row.x0, row.x1, row.tracks[n], max(width, TRACK), mirrored)
 
     # GATE BARS
+    # With one gate net the bars join into one Metal1 strip under its track. With more, every bar
+    # has a stub to its own track beyond the bars, so that no track runs over another net's bar.
     edge = y + top + 0.25 if gate_side > 0 else y - 0.25
     bar0, bar1 = sorted((edge, edge + 0.3 * gate_side))
     bar = (bar0 + bar1) / 2
@@ -254,10 +263,12 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
     for name, (d, g, s), *_ in devices:
         if g not in gate_nets:
             gate_nets.append(g)
-    row.gates = {n: bar + gate_side * PITCH * k for k, n in enumerate(gate_nets)}
+    shared = len(gate_nets) == 1
+    first = bar if shared else bar + gate_side * 0.65
+    row.gates = {n: first + gate_side * PITCH * k for k, n in enumerate(gate_nets)}
     for n, yg in row.gates.items():
         track(cell, n, row.left - gate_extend[0], row.right + gate_extend[1], yg, TRACK, mirrored)
-    if len(gate_nets) == 1:
+    if shared:
         rect(cell, "m1", devices[0][2][0][0] - 0.15, bar0, devices[-1][2][-1][1] + 0.15, bar1)
 
     for name, (d, g, s), fingers, strips, height in devices:
@@ -273,14 +284,12 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
         left = min([left] + [x0 for x0, x1 in tied])
         right = max([right] + [x1 for x0, x1 in tied])
         rect(cell, "m1", left, bar0, right, bar1)
-        if len(gate_nets) == 1:
+        if shared:
             for f0, f1 in fingers[:: max(1, len(fingers) // 4)]:
-                via(cell, (f0 + f1) / 2, bar, "m1", "m2")
-        elif row.gates[g] == bar:
-            via(cell, middle, bar, "m1", "m2")
+                via(cell, (f0 + f1) / 2, bar, "m1", "m2", pads=False)
         else:
             rect(cell, "m1", middle - 0.125, bar, middle + 0.125, row.gates[g] + 0.145 * gate_side)
-            via(cell, middle, row.gates[g], "m1", "m2")
+            via(cell, middle, row.gates[g], "m1", "m2", pads=False)
 
         # strips: sources on even, drains on odd positions
         for k, (x0, x1) in enumerate(strips):
@@ -290,7 +299,7 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
                 rect(cell, "m1", x0, y + height if gate_side > 0 else bar0, x1, bar1 if gate_side > 0 else y)
             else:
                 rect(cell, "m1", centre - 0.125, row.tracks[n] - 0.145, centre + 0.125, row.tracks[n] + 0.145)
-                via(cell, centre, row.tracks[n], "m1", "m2")
+                via(cell, centre, row.tracks[n], "m1", "m2", pads=False)
     row.top = max(row.gates.values()) + TRACK / 2 if gate_side > 0 else y + top
     row.bottom = y if gate_side > 0 else min(row.gates.values()) - TRACK / 2
     return row
@@ -321,21 +330,24 @@ def taps(cell, kind, x0, x1, y, net, gap, mirrored=True):
         xk = x0 + k * (x1 - x0 - 2) / (count - 1)
         place(cell, (kind, "2u", "1u", None), xk, y)
         for x_via in (xk + 0.5, xk + 1.5):
-            via(cell, x_via, y + 0.5, "m1", "m2")
+            via(cell, x_via, y + 0.5, "m1", "m2", pads=False)
     track(cell, net, x0, x1, y + 0.5, 0.6, mirrored)
     return y + 0.5
 
 
 # FLOORPLAN
+# The P half is drawn above the horizontal axis and mirrored below it, where each device becomes
+# its twin of the N half. Shared devices sit on the axis.
 
 def build():
     half = gdstk.Cell("tia_half")
     top = gdstk.Cell("tia")
-    axis_gap = 0.7
+    axis_gap = 1.0
+    output_bus = 0.6
     mirror_x = 1.5
 
     # PMOS SOURCES
-    pmos = interleave("load", "supply")
+    pmos = [n for n in GROUP["load"] + GROUP["supply"] if n not in N_HALF]
     loads = mos_row(half, pmos, nets(pmos, "OUTP", "IBP", "VDD"), mirror_x + 1.6, axis_gap, gate_extend=(2.0, 0.3))
     ntap_y = taps(half, "ntap1", mirror_x - 1.2, loads.x1, loads.top + 0.4, "VDD", gap=2.0)
     rect(half, "nwell", mirror_x - 1.5, 0, loads.x1 + 0.5, ntap_y + 0.75)
@@ -383,47 +395,50 @@ def build():
     xmd = mos_row(top, diode, {diode[0]: ("IBN", "IBN", "VSS")}, negcap.x1 + 1.0, -1.0, diode=True,
                   mirrored=False)
 
-    # WIRING
-    # Each differential trunk of the top half has its twin beside it, one pitch to the right.
-    def differential(net, x, y_same, y_twin):
-        trunk(net, x, -y_twin, y_same)
-        trunk(twin(net), x + PITCH, -y_same, y_twin)
+    # OUTPUTS
+    # OUTP runs on Metal4 above the axis and OUTN below it. A trunk from the top half that reaches
+    # the other bus has its twin from the bottom half one step to the right.
+    def output(net, x, y, step=1.0):
+        trunk(net, x, y, output_bus if net == "OUTP" else -output_bus)
+        trunk(twin(net), x + (step if y * (1 if net == "OUTP" else -1) < 0 else 0), -y,
+              output_bus if twin(net) == "OUTP" else -output_bus)
 
-    bus("OUTP", 0.35, loads.x0, negcap.x1)
-    bus("OUTN", -0.35, loads.x0, negcap.x1)
-    bus("VDD", ntap_y, xmb.x0, res.x1)
-    bus("VDD", -ntap_y, xmb.x0, res.x1)
-
-    trunk("VDD", xmb.x0 + 0.3, -ntap_y, ntap_y)
-    trunk("VDD", loads.x0 + 0.3, -ntap_y, ntap_y)
-    trunk("VDD", loads.x1 - 0.3, -ntap_y, ntap_y)
-    ibp_x = (xmb.left + xmb.right) / 2
-    trunk("IBP", ibp_x, -loads.gates["IBP"], loads.gates["IBP"])
-    span = loads.x1 - loads.x0
-    differential("OUTP", loads.x0 + span * 0.4, loads.tracks["OUTP"], loads.tracks["OUTN"])
-
+    bus_start = loads.x1 - 0.3
+    bus("OUTP", output_bus, bus_start, negcap.x0 + 2.6)
+    bus("OUTN", -output_bus, bus_start, negcap.x0 + 2.6)
+    output("OUTP", bus_start, loads.tracks["OUTP"])
     for name, ((xn, yn), (xf, yf)) in res.heads.items():
         near, far = heads[name]
-        trunk(near, xn - 0.3, yn, 0.35 if near == "OUTP" else -0.35)
-        trunk(twin(near), xn + 0.3, -yn, 0.35 if twin(near) == "OUTP" else -0.35)
+        output(near, xn - 0.25, yn, step=0.5)
         if far == "VDD":
             trunk("VDD", xf, yf, ntap_y)
             trunk("VDD", xf, -yf, -ntap_y)
-
     span = pair.x1 - pair.x0
+    output("OUTP", pair.x0 + span * 0.3, pair.tracks["OUTP"], step=span * 0.4)
+    output("OUTN", pair.x0 + span * 0.3 + 0.6, pair.tracks["OUTN"], step=span * 0.4)
+    output("OUTP", negcap.x0 + 0.8, negcap.tracks["OUTP"], step=0)
+    output("OUTN", negcap.x0 + 1.6, negcap.gates["OUTN"])
+
+    # SUPPLIES AND BIAS
+    bus("VDD", ntap_y, xmb.x0, res.x1)
+    bus("VDD", -ntap_y, xmb.x0, res.x1)
+    trunk("VDD", xmb.x0 + 0.3, -ntap_y, ntap_y)
+    trunk("VDD", loads.x0 + 0.3, loads.tracks["VDD"], ntap_y)
+    trunk("VDD", loads.x0 + 0.3, -loads.tracks["VDD"], -ntap_y)
+    trunk("VDD", loads.x1 - 1.0, loads.tracks["VDD"], ntap_y)
+    trunk("VDD", loads.x1 - 1.0, -loads.tracks["VDD"], -ntap_y)
+    ibp_x = (xmb.left + xmb.right) / 2
+    trunk("IBP", ibp_x, -loads.gates["IBP"], loads.gates["IBP"])
+
     input_x = pair.x0 + span * 0.55
-    differential("OUTP", pair.x0 + span * 0.2, pair.tracks["OUTP"], pair.tracks["OUTN"])
-    differential("INP", input_x, pair.gates["INP"], pair.gates["INN"])
+    trunk("INP", input_x, -pair.gates["INN"], pair.gates["INP"])
+    trunk("INN", input_x + 0.6, -pair.gates["INP"], pair.gates["INN"])
     trunk("S", pair_source_x, -pair.tracks["S"], pair.tracks["S"])
     trunk("VSS", pair.x1 - 0.4, -ptap_y, ptap_y)
     trunk("VSS", (v0 + v1) / 2, -ptap_y, ptap_y)
-
-    span = negcap.x1 - negcap.x0
-    differential("OUTP", negcap.x0 + span * 0.25, negcap.tracks["OUTP"], negcap.gates["OUTN"])
     trunk("SP", negcap.x1 - 0.4, negcap.tracks["SP"], tail.tracks["SP"])
     trunk("SN", negcap.x1 - 0.4, -negcap.tracks["SP"], -tail.tracks["SP"])
     trunk("VSS", negcap.x0 + 0.2, -ptap_y, ptap_y)
-
     ibn_x = (xmd.x0 + xmd.x1) / 2
     trunk("IBN", ibn_x, -tail.gates["IBN"], tail.gates["IBN"])
     trunk("VSS", xmd.x1 - 0.3, -ptap_y, ptap_y)
@@ -449,10 +464,10 @@ def build():
         via(top, xv, -tail.tracks["SP"], "m2", "m3")
 
     # PORTS
-    label(top, "OUTP", "m4", negcap.x1, 0.35)
-    label(top, "OUTN", "m4", negcap.x1, -0.35)
+    label(top, "OUTP", "m4", negcap.x0 + 0.6, output_bus)
+    label(top, "OUTN", "m4", negcap.x0 + 0.6, -output_bus)
     label(top, "INP", "m3", input_x, 0)
-    label(top, "INN", "m3", input_x + PITCH, 0)
+    label(top, "INN", "m3", input_x + 0.6, 0)
     xf, yf = res.heads[GROUP["feedback"][0]][1]
     label(top, "FBP", "m2", xf, yf)
     label(top, "FBN", "m2", xf, -yf)
