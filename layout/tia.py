@@ -145,6 +145,11 @@ def pcell(size):
     return LIBRARY[name]
 
 
+def active_width(size):
+    boxes = pcell(size)[1][(1, 0)]
+    return max(b[2] for b in boxes) - min(b[0] for b in boxes)
+
+
 def place(cell, size, x, y, rotate=False):
     master, boxes = pcell(size)
     cell.add(gdstk.Reference(master, (snap(x), snap(y)), rotation=math.pi / 2 if rotate else 0))
@@ -159,7 +164,7 @@ def place(cell, size, x, y, rotate=False):
 
 # WIRING REGISTER
 # Tracks are horizontal Metal2, trunks vertical Metal3 and buses horizontal Metal4. A via is dropped
-# wherever a trunk crosses a track or a bus of its own net.
+# wherever a trunk crosses a track or a bus of its own net, and a bus spans the trunks that reach it.
 
 TRACKS = []
 TRUNKS = []
@@ -177,8 +182,16 @@ def trunk(net, x, y0, y1):
     TRUNKS.append((net, snap(x), min(y0, y1), max(y0, y1)))
 
 
-def bus(net, y, x0, x1):
-    BUSES.append((net, snap(y), x0, x1))
+def join(net, x, y, goal, step=0.5):
+    """Runs a trunk from a track of the top half at y to goal, and the mirrored trunk of its twin,
+    one step to the right where the two would overlap across the axis."""
+    trunk(net, x, y, goal)
+    crossing = (y > 0) != (goal > 0)
+    trunk(twin(net), x + step if crossing else x, -y, -goal)
+
+
+def bus(net, y):
+    BUSES.append((net, snap(y)))
 
 
 def wire(cell):
@@ -187,11 +200,12 @@ def wire(cell):
         for other, x0, x1, y in TRACKS:
             if other == net and x0 + 0.15 <= x <= x1 - 0.15 and y0 <= y <= y1:
                 via(cell, x, y, "m2", "m3", pads=False)
-        for other, y, x0, x1 in BUSES:
-            if other == net and x0 <= x <= x1 and y0 <= y <= y1:
+        for other, y in BUSES:
+            if other == net and y0 <= y <= y1:
                 via(cell, x, y, "m3", "m4", pads=False)
-    for net, y, x0, x1 in BUSES:
-        rect(cell, "m4", x0 - 0.15, y - TRACK / 2, x1 + 0.15, y + TRACK / 2)
+    for net, y in BUSES:
+        reach = [x for other, x, y0, y1 in TRUNKS if other == net and y0 <= y <= y1]
+        rect(cell, "m4", min(reach) - 0.15, y - TRACK / 2, max(reach) + 0.15, y + TRACK / 2)
 
 
 def label(cell, net, metal, x, y):
@@ -291,7 +305,7 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
             rect(cell, "m1", middle - 0.125, bar, middle + 0.125, row.gates[g] + 0.145 * gate_side)
             via(cell, middle, row.gates[g], "m1", "m2", pads=False)
 
-        # strips: sources on even, drains on odd positions
+        # Sources even, drains odd
         for k, (x0, x1) in enumerate(strips):
             centre = (x0 + x1) / 2
             n = s if k % 2 == 0 else d
@@ -301,7 +315,6 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
                 rect(cell, "m1", centre - 0.125, row.tracks[n] - 0.145, centre + 0.125, row.tracks[n] + 0.145)
                 via(cell, centre, row.tracks[n], "m1", "m2", pads=False)
     row.top = max(row.gates.values()) + TRACK / 2 if gate_side > 0 else y + top
-    row.bottom = y if gate_side > 0 else min(row.gates.values()) - TRACK / 2
     return row
 
 
@@ -313,13 +326,12 @@ def res_row(cell, names, terminals, x, y, space=0.7):
         shapes = place(cell, SIZE[name], x, y)
         heads = shapes.on("m1")
         for (x0, y0, x1, y1), n in zip(heads, terminals[name]):
-            rect(cell, "m1", x0, y0, x1, y1)
             via(cell, (x0 + x1) / 2, (y0 + y1) / 2, "m1", "m2")
             track(cell, n, x0, x1, (y0 + y1) / 2, 0.3, mirrored=True)
             row.heads.setdefault(name, []).append(((x0 + x1) / 2, (y0 + y1) / 2))
         x = max(b[2] for b in shapes.on("m1")) + 0.2 + space
     row.x1 = x - space
-    row.top = max(b[3] for b in heads)
+    row.top = max(y for heads in row.heads.values() for _, y in heads) + 0.15
     return row
 
 
@@ -359,95 +371,95 @@ def build():
     res = res_row(half, resistors, heads, loads.x1 + 1.8, axis_gap + 0.6)
 
     # INPUT PAIR
+    _, source_w, source_l, _ = SIZE["XRS"]
     source_x = res.x1 + 1.0
     pair_names = interleave("pair")
-    pair = mos_row(half, pair_names, nets(pair_names, "OUTP", "INP", "S"), source_x + 4.4, axis_gap,
-                   dummy=dummy_of("pair"))
+    pair = mos_row(half, pair_names, nets(pair_names, "OUTP", "INP", "S"), source_x + um(source_l) + 1.6,
+                   axis_gap, dummy=dummy_of("pair"))
 
     # NEGCAP PAIR
     negcap_names = interleave("negcap")
     negcap = mos_row(half, negcap_names, nets(negcap_names, "OUTP", "OUTN", "SP"), pair.x1 + 1.2, axis_gap,
                      dummy=dummy_of("negcap"))
 
+    # MIRROR AND SOURCE RESISTOR ON THE AXIS
+    mirror = GROUP["mirror"][0]
+    xmb = mos_row(top, [mirror], {mirror: ("IBP", "IBP", "VDD")}, mirror_x, -um(SIZE[mirror][1]) / 2, diode=True,
+                  mirrored=False, extend=(1.0, 0.3))
+    xrs = place(top, SIZE["XRS"], source_x + um(source_l) + 0.4, -um(source_w) / 2, rotate=True)
+    (s0, _, s1, _), (v0, _, v1, _) = sorted(xrs.on("m1"), reverse=True)
+    reach = um(source_w) / 2 - 0.85
+    for x0, x1 in ((s0, s1), (v0, v1)):
+        rect(top, "m2", x0, -reach - 0.15, x1, reach + 0.15)
+        for yv in (-reach, 0, reach):
+            via(top, (x0 + x1) / 2, yv, "m1", "m2")
+    common_x = pair.x0 + 1.0
+    track(top, "S", (s0 + s1) / 2 - 0.2, common_x + 0.3, 0, 0.4)
+    track(top, "VSS", (v0 + v1) / 2 - 0.2, (v0 + v1) / 2 + 0.2, 0, 0.4)
+
+    # TAIL DIODE ON THE AXIS, UNDER THE CAPACITOR
+    diode = GROUP["diode"][0]
+    xmd = mos_row(top, [diode], {diode: ("IBN", "IBN", "VSS")}, negcap.x1 + 1.0,
+                  -um(SIZE[diode][1]) / SIZE[diode][3] / 2, diode=True, mirrored=False)
+    _, cap_w, cap_l, _ = SIZE["XNC.XC1"]
+    right = max(xmd.x1, xmd.x0 + um(cap_w) + 0.6)
+
     # NEGCAP TAILS
+    # The tail row is centred on the core, and its rails span the wider of the two.
     tail_y = max(pair.top, negcap.top, res.top, ntap_y + 0.5) + 1.2
     tail_names = interleave("tail")
-    tail = mos_row(half, tail_names, nets(tail_names, "SP", "IBN", "VSS"), 0.5, tail_y + 0.55, gate_side=-1)
-    ptap_y = taps(half, "ptap1", tail.x0, tail.x1, tail_y + 0.55 + 2.0 + 0.5, "VSS", gap=0.5)
+    tail_width = active_width(SIZE[tail_names[0]])
+    tail_x = (right - tail_width) / 2
+    overhang = (max(0.3, 0.3 - tail_x), max(0.3, right - tail_x - tail_width + 0.3))
+    tail = mos_row(half, tail_names, nets(tail_names, "SP", "IBN", "VSS"), tail_x, tail_y + 0.55, gate_side=-1,
+                   extend=overhang, gate_extend=overhang)
+    ptap_y = taps(half, "ptap1", tail.x0, tail.x1, tail.top + 0.5, "VSS", gap=0.5)
 
     top.add(gdstk.Reference(half))
     top.add(gdstk.Reference(half, x_reflection=True))
 
-    # SHARED DEVICES ON THE AXIS
-    xmb = mos_row(top, ["XMB"], {"XMB": ("IBP", "IBP", "VDD")}, mirror_x, -1.5, diode=True, mirrored=False,
-                  extend=(1.0, 0.3))
-    xrs = place(top, SIZE["XRS"], source_x + 3.2, -2.5, rotate=True)
-    (s0, _, s1, _), (v0, _, v1, _) = sorted(xrs.on("m1"), reverse=True)
-    for x0, x1 in ((s0, s1), (v0, v1)):
-        rect(top, "m2", x0, -1.65, x1, 1.65)
-        for yv in (-1.5, 0, 1.5):
-            via(top, (x0 + x1) / 2, yv, "m1", "m2")
-    pair_source_x = pair.x0 + 1.0
-    track(top, "S", (s0 + s1) / 2 - 0.2, pair_source_x + 0.3, 0, 0.4)
-    track(top, "VSS", (v0 + v1) / 2 - 0.2, (v0 + v1) / 2 + 0.2, 0, 0.4)
-
-    diode = GROUP["diode"]
-    xmd = mos_row(top, diode, {diode[0]: ("IBN", "IBN", "VSS")}, negcap.x1 + 1.0, -1.0, diode=True,
-                  mirrored=False)
-
-    # OUTPUTS
-    # OUTP runs on Metal4 above the axis and OUTN below it. A trunk from the top half that reaches
-    # the other bus has its twin from the bottom half one step to the right.
-    def output(net, x, y, step=1.0):
-        trunk(net, x, y, output_bus if net == "OUTP" else -output_bus)
-        trunk(twin(net), x + (step if y * (1 if net == "OUTP" else -1) < 0 else 0), -y,
-              output_bus if twin(net) == "OUTP" else -output_bus)
-
-    bus_start = loads.x1 - 0.3
-    bus("OUTP", output_bus, bus_start, negcap.x0 + 2.6)
-    bus("OUTN", -output_bus, bus_start, negcap.x0 + 2.6)
-    output("OUTP", bus_start, loads.tracks["OUTP"])
+    # OUTPUTS AND NEGCAP SOURCES
+    # OUTP runs on Metal4 above the axis and OUTN below it. Each row's output and negcap source
+    # tracks get their own trunk to the bus or to the tail's drain track.
+    goal = {"OUTP": output_bus, "OUTN": -output_bus, "SP": tail.tracks["SP"], "SN": -tail.tracks["SP"]}
+    bus("OUTP", output_bus)
+    bus("OUTN", -output_bus)
+    join("OUTP", loads.x1 - 0.3, loads.tracks["OUTP"], output_bus)
     for name, ((xn, yn), (xf, yf)) in res.heads.items():
         near, far = heads[name]
-        output(near, xn - 0.25, yn, step=0.5)
+        join(near, xn - 0.25, yn, goal[near])
         if far == "VDD":
-            trunk("VDD", xf, yf, ntap_y)
-            trunk("VDD", xf, -yf, -ntap_y)
-    span = pair.x1 - pair.x0
-    output("OUTP", pair.x0 + span * 0.3, pair.tracks["OUTP"], step=span * 0.4)
-    output("OUTN", pair.x0 + span * 0.3 + 0.6, pair.tracks["OUTN"], step=span * 0.4)
-    output("OUTP", negcap.x0 + 0.8, negcap.tracks["OUTP"], step=0)
-    output("OUTN", negcap.x0 + 1.6, negcap.gates["OUTN"])
+            join("VDD", xf, yf, ntap_y)
+    for row, x in ((pair, pair.x0 + 1.6), (negcap, negcap.x0 + 0.8)):
+        for net, y in list(row.tracks.items()) + list(row.gates.items()):
+            if net in goal:
+                join(net, x, y, goal[net])
+                x += 1.0
+        row.free = x
+
+    # INPUTS
+    input_x = pair.free + 0.8
+    join("INP", input_x, pair.gates["INP"], -pair.gates["INN"], step=0.6)
 
     # SUPPLIES AND BIAS
-    bus("VDD", ntap_y, xmb.x0, res.x1)
-    bus("VDD", -ntap_y, xmb.x0, res.x1)
+    bus("VDD", ntap_y)
+    bus("VDD", -ntap_y)
     trunk("VDD", xmb.x0 + 0.3, -ntap_y, ntap_y)
-    trunk("VDD", loads.x0 + 0.3, loads.tracks["VDD"], ntap_y)
-    trunk("VDD", loads.x0 + 0.3, -loads.tracks["VDD"], -ntap_y)
-    trunk("VDD", loads.x1 - 1.0, loads.tracks["VDD"], ntap_y)
-    trunk("VDD", loads.x1 - 1.0, -loads.tracks["VDD"], -ntap_y)
+    for x in (loads.x0 + 0.3, loads.x1 - 1.0):
+        join("VDD", x, loads.tracks["VDD"], ntap_y)
     ibp_x = (xmb.left + xmb.right) / 2
     trunk("IBP", ibp_x, -loads.gates["IBP"], loads.gates["IBP"])
-
-    input_x = pair.x0 + span * 0.55
-    trunk("INP", input_x, -pair.gates["INN"], pair.gates["INP"])
-    trunk("INN", input_x + 0.6, -pair.gates["INP"], pair.gates["INN"])
-    trunk("S", pair_source_x, -pair.tracks["S"], pair.tracks["S"])
-    trunk("VSS", pair.x1 - 0.4, -ptap_y, ptap_y)
-    trunk("VSS", (v0 + v1) / 2, -ptap_y, ptap_y)
-    trunk("SP", negcap.x1 - 0.4, negcap.tracks["SP"], tail.tracks["SP"])
-    trunk("SN", negcap.x1 - 0.4, -negcap.tracks["SP"], -tail.tracks["SP"])
-    trunk("VSS", negcap.x0 + 0.2, -ptap_y, ptap_y)
     ibn_x = (xmd.x0 + xmd.x1) / 2
     trunk("IBN", ibn_x, -tail.gates["IBN"], tail.gates["IBN"])
-    trunk("VSS", xmd.x1 - 0.3, -ptap_y, ptap_y)
+    trunk("S", common_x, -pair.tracks["S"], pair.tracks["S"])
+    for x in ((v0 + v1) / 2, pair.x1 - 0.4, negcap.x0 + 0.2, xmd.x1 - 0.3):
+        trunk("VSS", x, -ptap_y, ptap_y)
     wire(top)
 
     # NEGCAP CAPACITOR
     # The top plate reaches SP through a TopMetal1 tongue and an island of Metal5 beyond the
     # bottom plate, which is SN.
-    c1 = place(top, SIZE["XNC.XC1"], xmd.x0, -3.1)
+    c1 = place(top, SIZE["XNC.XC1"], xmd.x0, -um(cap_l) / 2)
     (p0, q0, p1, q1), = c1.on("tm1")
     (m0, n0, m1, n1), = c1.on("m5")
     island = n1 + 1.4
@@ -464,8 +476,8 @@ def build():
         via(top, xv, -tail.tracks["SP"], "m2", "m3")
 
     # PORTS
-    label(top, "OUTP", "m4", negcap.x0 + 0.6, output_bus)
-    label(top, "OUTN", "m4", negcap.x0 + 0.6, -output_bus)
+    label(top, "OUTP", "m4", loads.x1 - 0.3, output_bus)
+    label(top, "OUTN", "m4", loads.x1 - 0.3, -output_bus)
     label(top, "INP", "m3", input_x, 0)
     label(top, "INN", "m3", input_x + 0.6, 0)
     xf, yf = res.heads[GROUP["feedback"][0]][1]
