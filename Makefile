@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/receiver.toml
 
-.PHONY: all test link signoff tables sizes layout clean
+.PHONY: all test link signoff tables sizes layout plot clean
 
 all: build/trim_sar.vvp benches/stimulus/link_prbs7.inc
 
@@ -44,6 +44,14 @@ build/gds/tia.gds: layout/tia.py layout/pcell.py
 	    -rd params=$$parameters -rd output=build/gds/pcells/$$name.gds -r layout/pcell.py || exit 1; \
 	done
 	$(PYTHON) layout/tia.py
+
+# The picture needs KLayout's Python module, which the kit's tool environment provides.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+plot: doc/tia_layout.png
+
+doc/tia_layout.png: build/gds/tia.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@ 1000
 
 clean:
 	rm -rf build

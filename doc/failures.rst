@@ -39,6 +39,54 @@ Lower R_D pulled the common mode down
    dropped the slow_hot output common mode to 0.766 V and with it the offset stage's tail margin.
    A shorter source resistor restored 0.782 V.
 
+TIA layout
+----------
+
+Output wiring of the first layout
+   The first drawn TIA passed DRC and LVS but reached only 1.75 GHz at slow_hot and 1.77 GHz at
+   slow_cold (tia_alone on the extracted TIA, against 1.90 and 1.96 GHz on the schematic). Each
+   output carried 38 fF of wiring, 13 fF of it to the other output. The PMOS rows were
+   interleaved, so OUTP and OUTN tracks ran side by side over them, the two Metal4 output buses
+   ran 0.7 um apart for 40 um, and the input pair's gate track ran over the bars of the other
+   input. The PMOS sources are now mirrored with one drain net a row, every gate track lies
+   beyond the bars, signal wires are 0.2 um wide with no via pads where a crossing wire encloses
+   the via, and the buses are 1.2 um apart over about half the length. Each output now carries
+   26 fF, 4.5 fF of it to the other, and the TIA reaches 1.85 GHz at slow_hot and 1.86 GHz at
+   slow_cold. Widening the wires to 0.3 um alone cost 20 MHz at slow_hot.
+
+Negcap source wiring raises the peaking
+   SP and SN each carry 27 fF of extracted wiring, 19 fF of it to VSS, mostly along the 56 um tail
+   rows. This capacitance acts like a larger C1. On the schematic, 19 fF from each source node to
+   ground raised tia_alone from 1.90 to 1.97 GHz at slow_hot and its peaking from 0.14 to 0.55 dB
+   at slow_cold. The extracted TIA peaks 0.83 dB at slow_cold against 0.14 dB on the schematic.
+   The layout keeps this wiring, and C1 is the value to trim if the chain's peaking needs it.
+
+First DRC runs of the layout
+   The kit's deck found five kinds of error, each fixed in the script:
+
+   - pSD.b, because each PMOS PCell draws its own pSD and neighbours 0.5 um apart left 0.14 um
+     gaps. One pSD rectangle now covers each PMOS row.
+   - NBL.b, because every ntap1 PCell draws nBuLay. The ntap tiles are now 2 um apart.
+   - M1.b, where a dummy's or diode's strips were tied up to a gate bar that stopped 0.025 um
+     short of them. The bar's Metal1 now reaches over every tied strip.
+   - M2.b and M3.b, where 0.29 um via pads on 0.2 um wires left notches. Vias on wire crossings
+     take no pads.
+   - M2.c and V2.c, where track positions off the 5 nm grid lost the 0.005 um enclosure after
+     snapping. Track, trunk and bus positions are snapped before any via is placed.
+
+LVS needs the negcap schematic
+   The first LVS run stopped because cells/tia.sp instantiates negcap without defining it. The
+   configuration lists negcap as a cell with an empty layout key, so its schematic is read while
+   its devices stay inside the TIA's layout.
+
+Tail row shorter than the core
+   A trial table with six pair groups at L = 0.2 um, a 48-finger tail, split negcap groups and
+   other resistor, XRS and C1 sizes failed LVS. The tail row, placed from x = 0.5 um, ended short
+   of the negcap column and the capacitor, whose trunks then met no rail, and the resistor row's
+   height came from its last resistor only. The tail row is now centred on the core with its rails
+   spanning both, and the row height is the tallest resistor's. The trial then passed DRC and LVS
+   against a matching schematic on a throwaway configuration.
+
 Offset stage, LA and buffer
 ---------------------------
 
