@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/receiver.toml
 
-.PHONY: all test link signoff tables sizes layout plot clean
+.PHONY: all test link signoff crossings tables sizes layout plot clean
 
-all: build/python.stamp build/trim_sar.vvp benches/stimulus/link_prbs7.inc benches/stimulus/modes_prbs7.inc
+all: build/python.stamp build/trim_sar.vvp benches/stimulus/link_prbs7.inc benches/stimulus/modes_prbs7.inc build/gds/tia.gds
 
 # PYTHON PACKAGES
 # The scripts and tests import only what requirements.txt lists; a fresh machine gets them here.
@@ -32,6 +32,17 @@ test: build/python.stamp
 signoff: all
 	signoff run $(CONFIG)
 
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the ranges, outside CI. The table in
+# doc/crossings_table.rst is written from this run.
+CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_rc_low,slow_mos_fast_rc_high,fast_mos_slow_rc_low,fast_mos_slow_rc_high
+CROSSING_BENCHES := tia_ac tia_loop chain_ac headroom offset_dc dac_dc comparator_dev startup
+
+crossings: all
+	signoff sim crossings/receiver.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings > build/crossings.log 2>&1 || { tail -20 build/crossings.log; exit 1; }
+	$(PYTHON) -m crossings.table build/crossings/spec/values.csv build/crossings.log > doc/crossings_table.rst
+
 # SIZING
 tables:
 	$(PYTHON) -m sizing.gmid
@@ -47,7 +58,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/gds/tia.gds
 
-build/gds/tia.gds: layout/tia.py layout/pcell.py
+build/gds/tia.gds: build/python.stamp layout/tia.py layout/pcell.py
 	mkdir -p build/gds/pcells
 	$(PYTHON) layout/tia.py --pcells | while read -r name pcell parameters; do \
 	  test -f build/gds/pcells/$$name.gds || $(KLAYOUT) -rd name=$$name -rd pcell=$$pcell \

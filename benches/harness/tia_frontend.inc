@@ -35,3 +35,11 @@ cwire_tiap tiap 0 3f
 cwire_tian tian 0 3f
 cwire_osp osp 0 3f
 cwire_osn osn 0 3f
+
+* LAYOUT ALLOWANCE
+* Zero by default. The pre-layout check runs with 10 fF on each input and 15 fF on each output.
+.param input_allowance=0 output_allowance=0
+callow_inp inp 0 {input_allowance}
+callow_inn inn 0 {input_allowance}
+callow_tiap tiap 0 {output_allowance}
+callow_tian tian 0 {output_allowance}
