@@ -7,17 +7,26 @@ REFERENCE_UNITS = 8
 PEDESTAL_UNITS = 6
 BITS = 6
 
-# Pelgrom coefficient of sg13_lv_nmos, mV um
-AVT_MV_UM = 4.0
+# Local mismatch of sg13_lv_nmos in the kit: threshold in mV um, and an absolute width spread
+AVT_MV_UM = 3.9
+DW_UM = 0.004
 
+# The units stay at 2.4 um2. Their gates load IREF_DAC, whose 3.2 uA charges them after power-up,
+# and the search starts 0.3 us after the supply ramp. Units of 1u by 20u (0.7 to 1.0 %) left the
+# DAC 27 steps short at 0.5 us (dac_settle at typ), and 0.45u by 12u 10 steps short at slow_hot.
 UNIT_W_UM = 0.3
 UNIT_L_UM = 8.0
 SWITCH_L_UM = 0.13
 
 
+# One 0.15 um switch finger a unit
+SWITCH_FINGER_UM = 0.15
+
+
 def switch_w_um(units):
-    # Narrow switches drop 0.3 V at 32 units, so width follows the group's current above 4 units
-    return 0.3 * max(1, units / 4)
+    # Every group sets its node through fingers of one width at one current density. Switches
+    # scaled only above 4 units left the group nodes 60 mV apart, and the 31 to 32 step 4 % high.
+    return SWITCH_FINGER_UM * units
 
 
 def unit_figures(corner):
@@ -35,32 +44,38 @@ def unit_figures(corner):
     return best[1]
 
 
+def unit_sigma_pct(figures):
+    sigma_vt_mv = AVT_MV_UM / (UNIT_W_UM * UNIT_L_UM) ** 0.5
+    threshold = figures["gm_id"] * sigma_vt_mv * 1e-3 * 100
+    width = DW_UM / UNIT_W_UM * 100
+    return (threshold ** 2 + width ** 2) ** 0.5
+
+
 def report():
     area = UNIT_W_UM * UNIT_L_UM
-    sigma_vt_mv = AVT_MV_UM / area ** 0.5
     print(f"unit sink: w={UNIT_W_UM}u l={UNIT_L_UM}u, {UNIT_A * 1e6:.1f} uA, WL = {area:.1f} um2")
     for corner in CORNERS:
         figures = unit_figures(corner)
-        sigma_pct = figures["gm_id"] * sigma_vt_mv * 1e-3 * 100
         headroom = figures["vdsat"] + 0.05 + 0.1
         print(f"  {corner:9s} gm/ID {figures['gm_id']:4.1f}  VGS {figures['vgs']:.3f} V  "
-              f"VDS,sat {figures['vdsat']:.3f} V  unit sigma {sigma_pct:.1f} %  "
+              f"VDS,sat {figures['vdsat']:.3f} V  unit sigma {unit_sigma_pct(figures):.2f} %  "
               f"INN needs {headroom:.2f} V")
 
     # The 31 to 32 transition is the worst: 63 units differ in sign
-    figures = unit_figures("slow_cold")
-    sigma_pct = figures["gm_id"] * sigma_vt_mv * 1e-3 * 100
-    print(f"MSB transition sigma {sigma_pct * 63 ** 0.5 / 100:.2f} LSB (monotonic needs well below 1/3)")
+    worst = max(unit_sigma_pct(unit_figures(corner)) for corner in CORNERS)
+    print(f"31 to 32 transition: sigma {worst * 63 ** 0.5 / 100:.2f} LSB, "
+          f"3 sigma {3 * worst * 63 ** 0.5 / 100:.2f} LSB against 0.5")
     print(f"reference diode: {REFERENCE_UNITS} units, IREF {REFERENCE_UNITS * UNIT_A * 1e6:.1f} uA")
     widths = ", ".join(f"{switch_w_um(2 ** k):g}u" for k in range(BITS))
-    print(f"switches bit 0 to {BITS - 1}: w = {widths}, l={SWITCH_L_UM}u, gates at the rails")
+    print(f"switches bit 0 to {BITS - 1}: w = {widths}, l={SWITCH_L_UM}u, "
+          f"{SWITCH_FINGER_UM:g} um fingers, gates at the rails")
 
 
 # cells/dac.sp is written by `python3 -m sizing.dac --netlist`
 def netlist():
     unit = f"w={UNIT_W_UM}u l={UNIT_L_UM}u"
     def switch(units):
-        return f"w={switch_w_um(units):g}u l={SWITCH_L_UM}u"
+        return f"w={switch_w_um(units):g}u l={SWITCH_L_UM}u ng={units}"
 
     data = " ".join(f"D{k}" for k in reversed(range(BITS)))
     complement = " ".join(f"DB{k}" for k in reversed(range(BITS)))
@@ -72,10 +87,11 @@ def netlist():
              f"ng={REFERENCE_UNITS}  ; {REFERENCE_UNITS} units on {REFERENCE_UNITS * UNIT_A * 1e6:.1f} uA of IREF_DAC"]
     for k in reversed(range(BITS)):
         lines += ["", f"* BIT {k}"]
-        note = "  ; width follows the group current, under 0.1 V drop" if k == BITS - 1 else ""
+        note = "  ; one finger a unit, so every group node sits at one voltage" if k == BITS - 1 else ""
         lines += [f"XMSN{k} INN D{k} GROUP{k} VSS sg13_lv_nmos {switch(2 ** k)}{note}",
                   f"XMSV{k} VDD DB{k} GROUP{k} VSS sg13_lv_nmos {switch(2 ** k)}"]
-        note = "  ; 0.4 uA unit, 8 um long for a 2.5 % sigma" if k == BITS - 1 else ""
+        note = (f"  ; 0.4 uA unit, {UNIT_L_UM:g} um long; its gate area sets the reference settling"
+                if k == BITS - 1 else "")
         lines += [f"XMU{k}_{j} GROUP{k} IREF VSS VSS sg13_lv_nmos {unit}{note if j == 0 else ''}"
                   for j in range(2 ** k)]
     lines += ["", "* PEDESTAL",
