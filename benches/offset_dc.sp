@@ -16,8 +16,10 @@ reset
 op
 let offset_32 = v(outp) - v(outn)
 let step = $offset_31 - offset_32
-let input_offset_ua = 0.4 * $offset_31 / step
+let input_offset_steps = $offset_31 / step
+let input_offset_ua = 0.4 * input_offset_steps
 let output_offset_mv = $offset_31 * 1000
+echo "input_offset_steps = $&input_offset_steps"
 echo "input_offset_ua = $&input_offset_ua"
 echo "output_offset_mv = $&output_offset_mv"
 .endc

@@ -56,6 +56,38 @@ Buffer tail on the LA3 common mode
    A buffer pair at L = 0.13 um left its tail 9 to 40 mV of margin at slow_hot. L = 0.15 um, for a
    lower V_GS, gave 65 mV (chain_dev at slow_hot).
 
+Load resistors set a third of the chain offset
+   With per-device mismatch switched off everywhere but the stages after the TIA, chain_offset at
+   typ gave 3.32 mV sigma at the offset stage's input (200 samples), and 1.48 mV with mismatch in
+   the loads alone (30 samples). rppd matches to about 1.6 % over sqrt(WL in um2) (a mismatch run of
+   single resistors at typ), so the 2u by 1.19u loads of LA1 alone gave 1.4 mV at its input. The
+   loads are now 12u by 5.83u, 6u by 4.08u and 4u by 5.47u, which costs under 2 fF a node.
+
+Narrow finger groups raised V_GS
+   Splitting every pair into eight two-finger devices a side, at the same total width, took the
+   offset stage's tail margin to -1 mV and LA2's to 41 mV at slow_hot with a 0.75 V input common
+   mode (chain_offset's chain, one-off). V_GS rises by about 30 mV from 12 um to 3 um fingers at
+   L = 0.2 um, a narrow-width effect of the model. The offset stage keeps two devices a side, LA1
+   and the buffer use four with fingers of 7.5 and 5.5 um.
+
+Longer pairs lost gain at slow_hot
+   LA pairs at L = 0.2 um and LA1 at L = 0.3 um cut the estimated offset after the TIA to about
+   2.7 mV, but the gain after the TIA fell 1.7 to 2.1 dB from typ to slow_hot against 0.2 dB before
+   (one-off chain decks at typ and slow_hot), because
+   gm/ID at these lengths falls faster with temperature than the PTAT tails rise. Only LA1 moved to
+   L = 0.2 um, and the gain after the TIA now spans 16.71 to 17.89 dB over the four corners
+   (chain_ac) against 18.61 to 20.04 dB before.
+
+Offset after the TIA held up by the pole floors
+   Holding every stage pole at its earlier slow_hot value, the offset stage's input at 121 fF and
+   17.5 dB after the TIA, a search over pair lengths, widths, finger groups and the gain split
+   (one-off chain decks at typ and slow_hot, offset estimated from single-device spreads) found no
+   sizing under about 3.0 mV, against 2.2 mV wanted. The offset stage alone gives 2.0 mV, since
+   its area is capped by the capacitance it puts on the TIA and its V_GS by the tail margin. Every
+   later stage is capped by the pole of the stage driving it. chain_offset at typ now gives
+   3.01 mV (200 samples, mismatch after the TIA only) against 3.32 mV before. Going lower needs
+   more tail current in LA1 to LA3, or more transimpedance in front.
+
 Bias, DAC and comparator
 ------------------------
 
@@ -68,6 +100,26 @@ DAC MSB step low
    The MSB step was 0.23 uA against a 0.41 uA LSB, because a 0.3 um MSB switch dropped 0.29 V at
    12.8 uA and starved its sinks (dac_dc). Switch widths now scale with the group current above
    four units.
+
+Major DAC steps high by the switch drops
+   The 31 to 32 step was 1.038 steps at typ without mismatch (dac_dc). Switches scaled only above
+   four units, and of different finger widths, left the group nodes between 0.578 and 0.639 V, and
+   the units' output conductance (about 0.1 /V at L = 8 um) turned that into 0.1 % between the
+   groups, 4 % of a step at the MSB. One 0.15 um switch finger a unit puts every group node at one
+   voltage, and every step of every corner and crossing lies within 0.999 to 1.001 steps.
+
+Larger DAC units starved the trim search
+   Units of 1u by 20u bring the unit sigma to 0.7 to 1.0 %, but their 18 pF of gate hangs on
+   IREF_DAC, whose 3.2 uA charges it after power-up. dac_settle at typ left the DAC 27 steps short
+   at 0.5 us and settled in 2.7 us, against 0.53 us before, and the trim bench at slow_hot ended at
+   codes 60 to 63 with 13 to 56 mV after trim (10 samples). 0.4u by 10u was still 5 steps short at
+   slow_hot. The units stay at 0.3u by 8u until the reference current or the trim sequence changes.
+
+Follower on the DAC reference
+   A source follower driving the unit gates from the reference drain, with a diode sink and a
+   0.8 pF capacitor on the drain, settled in 0.8 us but overshot by 5 steps at slow_cold and sank
+   5 % less at typ (dac_settle), because the reference then sits at about 0.9 V of V_DS against
+   0.64 V under the units. At 1.08 V it also leaves the IREF_DAC source about 0.15 V. It was dropped.
 
 Comparator hysteresis from its latch
    Q did not follow +/-1 mV, because a NAND latch loaded the StrongARM nodes unequally depending
