@@ -4,7 +4,6 @@ from sizing.gmid import CORNERS, lookup
 
 UNIT_A = 0.4e-6
 REFERENCE_UNITS = 8
-PEDESTAL_UNITS = 6
 BITS = 6
 
 # Local mismatch of sg13_lv_nmos in the kit: threshold in mV um, and an absolute width spread
@@ -21,6 +20,45 @@ SWITCH_L_UM = 0.13
 
 # One 0.15 um switch finger a unit
 SWITCH_FINGER_UM = 0.15
+
+
+# PEDESTAL
+# The pedestal sinks units from INP, so each unit moves the code that trims a part up by one step.
+# At a corner with step s (uA) and mean input offset n (steps, with MEASURED_PEDESTAL units in
+# place), 10 uA of light needs code 31 + n, and 5 or 15 uA need 5/s steps less or more. The 5 uA end
+# then keeps 31 + n - 5/s steps above code 0 and the 15 uA end 32 - n - 5/s steps below code 63, and
+# one more pedestal unit moves one step of margin from the 15 uA end to the 5 uA end. The margin is
+# counted in uA, steps times s, because the offset that it must hold is a current at the input. The
+# pedestal is the whole number of units with the most margin at the worst corner and end. That is
+# a slow corner, since the step is smallest there with rppd at wcs, and there the two ends then
+# keep the same number of steps within one.
+# s is dac_dc's step_ua and n is offset_dc's input_offset_steps without mismatch, which stands for
+# the mean of its mismatch samples. Both move when the TIA or the chain changes: rerun dac_dc and
+# offset_dc at the four corners, enter the figures below and regenerate cells/dac.sp.
+MEASURED_PEDESTAL = 6
+MEASURED = {
+    # corner: (step_ua, input_offset_steps)
+    "typ": (0.3990, 0.044),
+    "slow_hot": (0.3623, 2.610),
+    "slow_cold": (0.3650, 2.404),
+    "fast_cold": (0.4403, -2.482),
+}
+
+
+def margins(units, step, offset):
+    shift = units - MEASURED_PEDESTAL
+    low = 31 + offset + shift - 5 / step
+    high = 32 - offset - shift - 5 / step
+    return low, high
+
+
+def pedestal_units():
+    def least(units):
+        return min(min(margins(units, step, offset)) * step for step, offset in MEASURED.values())
+    return max(range(16), key=least)
+
+
+PEDESTAL_UNITS = pedestal_units()
 
 
 def switch_w_um(units):
@@ -66,6 +104,11 @@ def report():
     print(f"31 to 32 transition: sigma {worst * 63 ** 0.5 / 100:.2f} LSB, "
           f"3 sigma {3 * worst * 63 ** 0.5 / 100:.2f} LSB against 0.5")
     print(f"reference diode: {REFERENCE_UNITS} units, IREF {REFERENCE_UNITS * UNIT_A * 1e6:.1f} uA")
+    print(f"pedestal: {PEDESTAL_UNITS} units; margin in steps at 5 and 15 uA of light")
+    for corner, (step, offset) in MEASURED.items():
+        low, high = margins(PEDESTAL_UNITS, step, offset)
+        print(f"  {corner:9s} step {step:.4f} uA  offset {offset:+.2f} steps  "
+              f"5 uA {low:5.1f} ({low * step:4.1f} uA)  15 uA {high:5.1f} ({high * step:4.1f} uA)")
     widths = ", ".join(f"{switch_w_um(2 ** k):g}u" for k in range(BITS))
     print(f"switches bit 0 to {BITS - 1}: w = {widths}, l={SWITCH_L_UM}u, "
           f"{SWITCH_FINGER_UM:g} um fingers, gates at the rails")
