@@ -9,7 +9,7 @@ XRN VDD OUTN VSS rppd w=4u l=1.43u
 * The kit draws length mismatch once a device, so one wide device would carry the whole 2 nm spread.
 * Drains are crossed so that OUTP follows INP. L = 0.15 um lowers V_GS against the
 * shortest length, which the tail needs at slow_hot on the LA3 output common mode.
-XM1A OUTN INP TAIL VSS sg13_lv_nmos w=11u l=0.15u ng=2  ; gm/ID 10 at typ, gain about 0 dB at typ
+XM1A OUTN INP TAIL VSS sg13_lv_nmos w=11u l=0.15u ng=2  ; gm/ID 9.5 at typ, gain about 0 dB at typ
 XM1B OUTN INP TAIL VSS sg13_lv_nmos w=11u l=0.15u ng=2
 XM1C OUTN INP TAIL VSS sg13_lv_nmos w=11u l=0.15u ng=2
 XM1D OUTN INP TAIL VSS sg13_lv_nmos w=11u l=0.15u ng=2

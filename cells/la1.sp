@@ -10,7 +10,7 @@ XRN VDD OUTN VSS rppd w=6u l=4.08u
 * Drains are crossed so that OUTP follows INP. L = 0.2 um rather than 0.13 um, because at
 * 0.13 um the length spread alone is about 1.9 mV of V_GS a device; at 0.2 um the pair has
 * 12 um2 a side for about the input capacitance that 70 um by 0.13 um had.
-XM1A OUTN INP TAIL VSS sg13_lv_nmos w=15u l=0.2u ng=2  ; gm/ID 10.5 at typ, WL = 12 um2 a side
+XM1A OUTN INP TAIL VSS sg13_lv_nmos w=15u l=0.2u ng=2  ; gm/ID 10.2 at typ, WL = 12 um2 a side
 XM1B OUTN INP TAIL VSS sg13_lv_nmos w=15u l=0.2u ng=2
 XM1C OUTN INP TAIL VSS sg13_lv_nmos w=15u l=0.2u ng=2
 XM1D OUTN INP TAIL VSS sg13_lv_nmos w=15u l=0.2u ng=2
