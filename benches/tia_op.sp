@@ -22,7 +22,7 @@ let gm_pair = 4 * @n.xtia.xm2a.nsg13_lv_nmos[gm]
 let gmid_pair = gm_pair/id_pair
 let id_load = 3 * abs(@n.xtia.xmlna.nsg13_lv_pmos[ids])
 let id_supply = 2 * abs(@n.xtia.xmcna.nsg13_lv_pmos[ids])
-let id_negcap = @n.xtia.xnc.xmn.nsg13_lv_nmos[ids]
+let id_negcap = 2 * @n.xtia.xnc.xmna.nsg13_lv_nmos[ids]
 let id_rd = id_pair + id_negcap - id_load - id_supply
 let pair_margin = v(tian) - v(xtia.s) - @n.xtia.xm2a.nsg13_lv_nmos[vdss]
 let load_margin = v(vdd) - v(tian) - abs(@n.xtia.xmlna.nsg13_lv_pmos[vdss])

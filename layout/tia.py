@@ -9,23 +9,24 @@ import gdstk
 # One line for twin devices of the P and N halves, or for one shared device, in the schematic's names.
 DEVICES = [
     # group      P half       N half       PCell   w       l        ng
-    ("pair",     "XM1A",      "XM2A",      "nmos", "9u",   "0.13u", 2),
-    ("pair",     "XM1B",      "XM2B",      "nmos", "9u",   "0.13u", 2),
-    ("pair",     "XM1C",      "XM2C",      "nmos", "9u",   "0.13u", 2),
-    ("pair",     "XM1D",      "XM2D",      "nmos", "9u",   "0.13u", 2),
-    ("load",     "XMLPA",     "XMLNA",     "pmos", "11u",  "0.13u", 4),
-    ("load",     "XMLPB",     "XMLNB",     "pmos", "11u",  "0.13u", 4),
-    ("load",     "XMLPC",     "XMLNC",     "pmos", "11u",  "0.13u", 4),
+    ("pair",     "XM1A",      "XM2A",      "nmos", "9u",   "0.2u",  2),
+    ("pair",     "XM1B",      "XM2B",      "nmos", "9u",   "0.2u",  2),
+    ("pair",     "XM1C",      "XM2C",      "nmos", "9u",   "0.2u",  2),
+    ("pair",     "XM1D",      "XM2D",      "nmos", "9u",   "0.2u",  2),
+    ("load",     "XMLPA",     "XMLNA",     "pmos", "5u",   "0.13u", 2),
+    ("load",     "XMLPB",     "XMLNB",     "pmos", "5u",   "0.13u", 2),
+    ("load",     "XMLPC",     "XMLNC",     "pmos", "5u",   "0.13u", 2),
     ("supply",   "XMCPA",     "XMCNA",     "pmos", "12u",  "0.13u", 4),
     ("supply",   "XMCPB",     "XMCNB",     "pmos", "12u",  "0.13u", 4),
     ("mirror",   "XMB",       None,        "pmos", "3u",   "0.13u", 1),
     ("feedback", "XRFP",      "XRFN",      "rppd", "1u",   "6u",    None),
-    ("drain",    "XRDP",      "XRDN",      "rppd", "1u",   "6u",    None),
+    ("drain",    "XRDP",      "XRDN",      "rppd", "4u",   "10u",   None),
     ("source",   "XRS",       None,        "rppd", "5u",   "2.8u",  None),
-    ("negcap",   "XNC.XMP",   "XNC.XMN",   "nmos", "20u",  "0.2u",  4),
+    ("negcap",   "XNC.XMPA",  "XNC.XMNA",  "nmos", "10u",  "0.2u",  2),
+    ("negcap",   "XNC.XMPB",  "XNC.XMNB",  "nmos", "10u",  "0.2u",  2),
     ("tail",     "XNC.XMTP",  "XNC.XMTN",  "nmos", "128u", "0.5u",  64),
     ("diode",    "XNC.XMD",   None,        "nmos", "16u",  "0.5u",  8),
-    ("cap",      "XNC.XC1",   None,        "cmim", "6.2u", "6.2u",  None),
+    ("cap",      "XNC.XC1",   None,        "cmim", "9.5u", "9.5u",  None),
 ]
 
 PCELLS = Path("build/gds/pcells")
