@@ -2,7 +2,10 @@
 .include cells/rx.sp
 .include benches/harness/fixed_code.inc
 .param code=31
-ilight inp 0 dc 10u
+.param light=10u
+* The mean offset moves with the pedestal and the step, so --at light=... can centre the samples
+* on code 31, where the output stays in the chain's linear range.
+ilight inp 0 dc {light}
 
 .control
 save v(outp) v(outn)
