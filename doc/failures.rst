@@ -93,8 +93,8 @@ Whole-receiver offset not lower in offset_dc
    3.66 uA with the old one. With mismatch only after the TIA the same bench gave 2.70 against
    2.91 uA (100 samples), and with mismatch only in the DAC 0.41 against 0.35 uA (60 samples).
    The remainder, mostly the TIA, differs by about one standard error between the two 300-sample
-   runs, because the kit assigns its draws by device order and the device lists changed. The
-   TIA's own share has to come down before offset_dc can show the chain's 0.2 uA.
+   runs, because ngspice hands out the draws of a seed in device order and the device lists
+   changed. The TIA's own share has to come down before offset_dc can show the chain's 0.2 uA.
 
 Bias, DAC and comparator
 ------------------------
