@@ -19,14 +19,14 @@ DEVICES = [
     ("supply",   "XMCPA",     "XMCNA",     "pmos", "12u",  "0.13u", 4),
     ("supply",   "XMCPB",     "XMCNB",     "pmos", "12u",  "0.13u", 4),
     ("mirror",   "XMB",       None,        "pmos", "3u",   "0.13u", 1),
-    ("feedback", "XRFP",      "XRFN",      "rppd", "1u",   "6u",    None),
+    ("feedback", "XRFP",      "XRFN",      "rppd", "1u",   "6.4u",  None),
     ("drain",    "XRDP",      "XRDN",      "rppd", "4u",   "10u",   None),
     ("source",   "XRS",       None,        "rppd", "5u",   "2.8u",  None),
     ("negcap",   "XNC.XMPA",  "XNC.XMNA",  "nmos", "10u",  "0.2u",  2),
     ("negcap",   "XNC.XMPB",  "XNC.XMNB",  "nmos", "10u",  "0.2u",  2),
     ("tail",     "XNC.XMTP",  "XNC.XMTN",  "nmos", "128u", "0.5u",  64),
     ("diode",    "XNC.XMD",   None,        "nmos", "16u",  "0.5u",  8),
-    ("cap",      "XNC.XC1",   None,        "cmim", "9.5u", "9.5u",  None),
+    ("cap",      "XNC.XC1",   None,        "cmim", "10u",  "10u",   None),
 ]
 
 PCELLS = Path("build/gds/pcells")
@@ -398,16 +398,21 @@ def build():
     track(top, "S", (s0 + s1) / 2 - 0.2, common_x + 0.3, 0, 0.4)
     track(top, "VSS", (v0 + v1) / 2 - 0.2, (v0 + v1) / 2 + 0.2, 0, 0.4)
 
-    # TAIL DIODE ON THE AXIS, UNDER THE CAPACITOR
+    # NEGCAP CAPACITOR AND TAIL DIODE ON THE AXIS
+    # The capacitor takes the column beyond the negcap pair, and the diode sits under its centre.
+    c1_size = SIZE["XNC.XC1"]
+    cap_w, cap_l = um(c1_size[1]), um(c1_size[2])
+    cap_x = negcap.x1 + 1.6
+    centre = cap_x + cap_w / 2
     diode = GROUP["diode"][0]
-    xmd = mos_row(top, [diode], {diode: ("IBN", "IBN", "VSS")}, negcap.x1 + 1.0,
+    xmd = mos_row(top, [diode], {diode: ("IBN", "IBN", "VSS")}, centre - active_width(SIZE[diode]) / 2,
                   -um(SIZE[diode][1]) / SIZE[diode][3] / 2, diode=True, mirrored=False)
-    _, cap_w, cap_l, _ = SIZE["XNC.XC1"]
-    right = max(xmd.x1, xmd.x0 + um(cap_w) + 0.6)
+    right = max(xmd.x1, cap_x + cap_w + 0.6)
+    island = cap_l / 2 + 2.0
 
     # NEGCAP TAILS
     # The tail row is centred on the core, and its rails span the wider of the two.
-    tail_y = max(pair.top, negcap.top, res.top, ntap_y + 0.5) + 1.2
+    tail_y = max(pair.top, negcap.top, res.top, ntap_y + 0.5, island + 0.8) + 1.2
     tail_names = interleave("tail")
     tail_width = active_width(SIZE[tail_names[0]])
     tail_x = (right - tail_width) / 2
@@ -416,13 +421,19 @@ def build():
                    extend=overhang, gate_extend=overhang)
     ptap_y = taps(half, "ptap1", tail.x0, tail.x1, tail.top + 0.5, "VSS", gap=0.5)
 
+    # DUMMY TIES
+    # One VSS trunk in the gap between the two pairs takes the dummies of both rows.
+    dummy_x = snap((pair.x1 + negcap.x0) / 2)
+    track(half, "VSS", pair.x1 - 0.3, dummy_x + 0.15, pair.gates["VSS"], mirrored=True)
+    track(half, "VSS", dummy_x - 0.15, negcap.x0 + 0.3, negcap.gates["VSS"], mirrored=True)
+
     top.add(gdstk.Reference(half))
     top.add(gdstk.Reference(half, x_reflection=True))
 
-    # OUTPUTS AND NEGCAP SOURCES
-    # OUTP runs on Metal4 above the axis and OUTN below it. Each row's output and negcap source
-    # tracks get their own trunk to the bus or to the tail's drain track.
-    goal = {"OUTP": output_bus, "OUTN": -output_bus, "SP": tail.tracks["SP"], "SN": -tail.tracks["SP"]}
+    # OUTPUTS
+    # OUTP runs on Metal4 above the axis and OUTN below it. In each row one trunk a net takes its
+    # drain and gate tracks to the bus.
+    goal = {"OUTP": output_bus, "OUTN": -output_bus}
     bus("OUTP", output_bus)
     bus("OUTN", -output_bus)
     join("OUTP", loads.x1 - 0.3, loads.tracks["OUTP"], output_bus)
@@ -432,15 +443,27 @@ def build():
         if far == "VDD":
             join("VDD", xf, yf, ntap_y)
     for row, x in ((pair, pair.x0 + 1.6), (negcap, negcap.x0 + 0.8)):
-        for net, y in list(row.tracks.items()) + list(row.gates.items()):
-            if net in goal:
-                join(net, x, y, goal[net])
+        for net in goal:
+            reach = [y for n, y in list(row.tracks.items()) + list(row.gates.items()) if n == net]
+            if reach:
+                join(net, x, max(reach), goal[net])
                 x += 1.0
         row.free = x
 
     # INPUTS
     input_x = pair.free + 0.8
     join("INP", input_x, pair.gates["INP"], -pair.gates["INN"], step=0.6)
+
+    # NEGCAP SOURCES
+    # Each source net has one trunk in the capacitor column, from the far pair row through the
+    # near one to the tail's drain track. Under the bottom plate it couples only to SN and the diode.
+    sp_x = cap_x + 1.5
+    sn_x = sp_x + 1.0
+    for net, x in (("SP", sp_x), ("SN", sn_x)):
+        for y in (negcap.tracks[net], -negcap.tracks[twin(net)]):
+            track(top, net, negcap.x1 - 0.3, x + 0.3, y)
+    trunk("SP", sp_x, -negcap.tracks["SN"], tail.tracks["SP"])
+    trunk("SN", sn_x, negcap.tracks["SN"], -tail.tracks["SP"])
 
     # SUPPLIES AND BIAS
     bus("VDD", ntap_y)
@@ -450,31 +473,24 @@ def build():
         join("VDD", x, loads.tracks["VDD"], ntap_y)
     ibp_x = (xmb.left + xmb.right) / 2
     trunk("IBP", ibp_x, -loads.gates["IBP"], loads.gates["IBP"])
-    ibn_x = (xmd.x0 + xmd.x1) / 2
+    ibn_x = centre + 0.5
     trunk("IBN", ibn_x, -tail.gates["IBN"], tail.gates["IBN"])
     trunk("S", common_x, -pair.tracks["S"], pair.tracks["S"])
-    for x in ((v0 + v1) / 2, pair.x1 - 0.4, negcap.x0 + 0.2, xmd.x1 - 0.3):
+    for x in ((v0 + v1) / 2, dummy_x, xmd.x1 - 0.3):
         trunk("VSS", x, -ptap_y, ptap_y)
     wire(top)
 
     # NEGCAP CAPACITOR
     # The top plate reaches SP through a TopMetal1 tongue and an island of Metal5 beyond the
     # bottom plate, which is SN.
-    c1 = place(top, SIZE["XNC.XC1"], xmd.x0, -um(cap_l) / 2)
+    c1 = place(top, c1_size, cap_x, -cap_l / 2)
     (p0, q0, p1, q1), = c1.on("tm1")
     (m0, n0, m1, n1), = c1.on("m5")
-    island = n1 + 1.4
-    rect(top, "tm1", p0, q1 - 1.7, p1, island + 0.8)
-    rect(top, "m5", p0 + 0.5, island - 0.5, p1 - 0.5, island + 0.5)
-    for xv in (p0 + 1.5, p1 - 1.5):
-        square(top, "tv1", xv, island, 0.42)
-        via(top, xv, island, "m3", "m5")
-        rect(top, "m3", xv - 0.15, island, xv + 0.15, tail.tracks["SP"] + 0.15)
-        via(top, xv, tail.tracks["SP"], "m2", "m3")
-    for xv in (m0 + 1.0, m1 - 1.0):
-        via(top, xv, n0 + 0.3, "m3", "m5")
-        rect(top, "m3", xv - 0.15, -tail.tracks["SP"] - 0.15, xv + 0.15, n0 + 0.3)
-        via(top, xv, -tail.tracks["SP"], "m2", "m3")
+    rect(top, "tm1", p0, q1 - 1.7, sp_x + 1.0, island + 0.8)
+    rect(top, "m5", sp_x - 0.5, island - 0.5, sp_x + 0.5, island + 0.5)
+    square(top, "tv1", sp_x, island, 0.42)
+    via(top, sp_x, island, "m3", "m5")
+    via(top, sn_x, n0 + 0.3, "m3", "m5")
 
     # PORTS
     label(top, "OUTP", "m4", loads.x1 - 0.3, output_bus)
