@@ -166,17 +166,23 @@ def place(cell, size, x, y, rotate=False):
 # WIRING REGISTER
 # Tracks are horizontal Metal2, trunks vertical Metal3 and buses horizontal Metal4. A via is dropped
 # wherever a trunk crosses a track or a bus of its own net, and a bus spans the trunks that reach it.
+# A track given its taps is drawn only from its first tap or trunk to its last, once the trunks
+# are known, since every micron of a signal track beside another net adds to both.
 
 TRACKS = []
 TRUNKS = []
 BUSES = []
+CLIPPED = []
 
 
-def track(cell, net, x0, x1, y, width=TRACK, mirrored=False):
-    rect(cell, "m2", x0, y - width / 2, x1, y + width / 2)
+def track(cell, net, x0, x1, y, width=TRACK, mirrored=False, taps=None):
     TRACKS.append((net, x0, x1, y))
     if mirrored:
         TRACKS.append((twin(net), x0, x1, -y))
+    if taps is None:
+        rect(cell, "m2", x0, y - width / 2, x1, y + width / 2)
+    else:
+        CLIPPED.append((cell, net, x0, x1, y, width, mirrored, list(taps)))
 
 
 def trunk(net, x, y0, y1):
@@ -195,6 +201,10 @@ def bus(net, y):
     BUSES.append((net, snap(y)))
 
 
+def crosses(net, x0, x1, y):
+    return [x for other, x, y0, y1 in TRUNKS if other == net and x0 + 0.15 <= x <= x1 - 0.15 and y0 <= y <= y1]
+
+
 def wire(cell):
     for net, x, y0, y1 in TRUNKS:
         rect(cell, "m3", x - TRACK / 2, y0 - 0.15, x + TRACK / 2, y1 + 0.15)
@@ -207,6 +217,13 @@ def wire(cell):
     for net, y in BUSES:
         reach = [x for other, x, y0, y1 in TRUNKS if other == net and y0 <= y <= y1]
         rect(cell, "m4", min(reach) - 0.15, y - TRACK / 2, max(reach) + 0.15, y + TRACK / 2)
+
+    # Clipped tracks keep at least 0.8 um for the Metal2 area rule
+    for owner, net, x0, x1, y, width, mirrored, taps in CLIPPED:
+        ends = taps + crosses(net, x0, x1, y) + (crosses(twin(net), x0, x1, -y) if mirrored else [])
+        left, right = min(ends) - 0.15, max(ends) + 0.15
+        short = max(0.0, 0.8 - (right - left)) / 2
+        rect(owner, "m2", left - short, y - width / 2, right + short, y + width / 2)
 
 
 def label(cell, net, metal, x, y):
@@ -222,7 +239,7 @@ class Row:
 
 
 def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, space=0.5,
-            extend=(0.3, 0.3), gate_extend=(0.3, 0.3), mirrored=True):
+            extend=(0.3, 0.3), gate_extend=(0.3, 0.3), gate_pitch=PITCH, mirrored=True):
     """Places MOS devices side by side with their active bottoms at y, and wires sources and
     drains to Metal2 tracks over the active and gates to tracks beyond a poly bar."""
     row = Row()
@@ -265,8 +282,6 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
     row.tracks = {}
     for k, n in enumerate(sd_nets):
         row.tracks[n] = snap(y + pitch * (k + 0.5))
-        width = min(0.6, pitch - 0.4) if n in SUPPLIES else TRACK
-        track(cell, n, row.x0, row.x1, row.tracks[n], max(width, TRACK), mirrored)
 
     # GATE BARS
     # With one gate net the bars join into one Metal1 strip under its track. With more, every bar
@@ -280,9 +295,9 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
             gate_nets.append(g)
     shared = len(gate_nets) == 1
     first = bar if shared else bar + gate_side * 0.65
-    row.gates = {n: first + gate_side * PITCH * k for k, n in enumerate(gate_nets)}
-    for n, yg in row.gates.items():
-        track(cell, n, row.left - gate_extend[0], row.right + gate_extend[1], yg, TRACK, mirrored)
+    row.gates = {n: snap(first + gate_side * gate_pitch * k) for k, n in enumerate(gate_nets)}
+    sd_taps = {n: [] for n in row.tracks}
+    gate_taps = {n: [] for n in row.gates}
     if shared:
         rect(cell, "m1", devices[0][2][0][0] - 0.15, bar0, devices[-1][2][-1][1] + 0.15, bar1)
 
@@ -302,9 +317,11 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
         if shared:
             for f0, f1 in fingers[:: max(1, len(fingers) // 4)]:
                 via(cell, (f0 + f1) / 2, bar, "m1", "m2", pads=False)
+                gate_taps[g].append((f0 + f1) / 2)
         else:
             rect(cell, "m1", middle - 0.125, bar, middle + 0.125, row.gates[g] + 0.145 * gate_side)
             via(cell, middle, row.gates[g], "m1", "m2", pads=False)
+            gate_taps[g].append(middle)
 
         # Sources even, drains odd
         for k, (x0, x1) in enumerate(strips):
@@ -315,6 +332,15 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
             else:
                 rect(cell, "m1", centre - 0.125, row.tracks[n] - 0.145, centre + 0.125, row.tracks[n] + 0.145)
                 via(cell, centre, row.tracks[n], "m1", "m2", pads=False)
+                sd_taps[n].append(centre)
+
+    # TRACKS
+    for n, yt in row.tracks.items():
+        width = max(TRACK, min(0.6, pitch - 0.4)) if n in SUPPLIES else TRACK
+        track(cell, n, row.x0, row.x1, yt, width, mirrored, taps=sd_taps[n])
+    for n, yg in row.gates.items():
+        track(cell, n, row.left - gate_extend[0], row.right + gate_extend[1], yg, TRACK, mirrored, taps=gate_taps[n])
+    row.centres = [(name, (f[0][0] + f[-1][1]) / 2) for name, _, f, _, _ in devices]
     row.top = max(row.gates.values()) + TRACK / 2 if gate_side > 0 else y + top
     return row
 
@@ -358,6 +384,7 @@ def build():
     axis_gap = 1.0
     output_bus = 0.6
     mirror_x = 1.5
+    signal_pitch = 1.2
 
     # PMOS SOURCES
     pmos = [n for n in GROUP["load"] + GROUP["supply"] if n not in N_HALF]
@@ -376,12 +403,13 @@ def build():
     source_x = res.x1 + 1.0
     pair_names = interleave("pair")
     pair = mos_row(half, pair_names, nets(pair_names, "OUTP", "INP", "S"), source_x + um(source_l) + 1.6,
-                   axis_gap, dummy=dummy_of("pair"))
+                   axis_gap, dummy=dummy_of("pair"), gate_extend=(0.3, 1.2), gate_pitch=signal_pitch)
 
     # NEGCAP PAIR
+    # The source tracks may run on into the capacitor column, where the source trunks are.
     negcap_names = interleave("negcap")
-    negcap = mos_row(half, negcap_names, nets(negcap_names, "OUTP", "OUTN", "SP"), pair.x1 + 1.2, axis_gap,
-                     dummy=dummy_of("negcap"))
+    negcap = mos_row(half, negcap_names, nets(negcap_names, "OUTP", "OUTN", "SP"), pair.right + 1.5, axis_gap,
+                     dummy=dummy_of("negcap"), extend=(0.3, 4.7), gate_extend=(1.2, 0.3), gate_pitch=signal_pitch)
 
     # MIRROR AND SOURCE RESISTOR ON THE AXIS
     mirror = GROUP["mirror"][0]
@@ -402,7 +430,7 @@ def build():
     # The capacitor takes the column beyond the negcap pair, and the diode sits under its centre.
     c1_size = SIZE["XNC.XC1"]
     cap_w, cap_l = um(c1_size[1]), um(c1_size[2])
-    cap_x = negcap.x1 + 1.6
+    cap_x = negcap.right + 1.9
     centre = cap_x + cap_w / 2
     diode = GROUP["diode"][0]
     xmd = mos_row(top, [diode], {diode: ("IBN", "IBN", "VSS")}, centre - active_width(SIZE[diode]) / 2,
@@ -421,12 +449,6 @@ def build():
                    extend=overhang, gate_extend=overhang)
     ptap_y = taps(half, "ptap1", tail.x0, tail.x1, tail.top + 0.5, "VSS", gap=0.5)
 
-    # DUMMY TIES
-    # One VSS trunk in the gap between the two pairs takes the dummies of both rows.
-    dummy_x = snap((pair.x1 + negcap.x0) / 2)
-    track(half, "VSS", pair.x1 - 0.3, dummy_x + 0.15, pair.gates["VSS"], mirrored=True)
-    track(half, "VSS", dummy_x - 0.15, negcap.x0 + 0.3, negcap.gates["VSS"], mirrored=True)
-
     top.add(gdstk.Reference(half))
     top.add(gdstk.Reference(half, x_reflection=True))
 
@@ -442,26 +464,26 @@ def build():
         join(near, xn - 0.25, yn, goal[near])
         if far == "VDD":
             join("VDD", xf, yf, ntap_y)
-    for row, x in ((pair, pair.x0 + 1.6), (negcap, negcap.x0 + 0.8)):
-        for net in goal:
-            reach = [y for n, y in list(row.tracks.items()) + list(row.gates.items()) if n == net]
-            if reach:
-                join(net, x, max(reach), goal[net])
-                x += 1.0
-        row.free = x
+
+    # Each trunk sits between the taps of its net, so that its tracks stay short. In the negcap
+    # row the drain of one device and the gate of the other share a net.
+    pair_x = [x for _, x in pair.centres]
+    negcap_x = [x for _, x in negcap.centres]
+    for row, outp_x, outn_x in ((pair, pair_x[2], pair_x[3]), (negcap, negcap_x[1], negcap_x[2])):
+        for net, x in (("OUTP", outp_x), ("OUTN", outn_x)):
+            join(net, x, max(y for n, y in list(row.tracks.items()) + list(row.gates.items()) if n == net), goal[net])
 
     # INPUTS
-    input_x = pair.free + 0.8
-    join("INP", input_x, pair.gates["INP"], -pair.gates["INN"], step=0.6)
+    # The two input trunks cross the whole core, so they run two devices apart.
+    input_x = pair_x[2] + 0.6
+    input_step = pair_x[4] - input_x
+    join("INP", input_x, pair.gates["INP"], -pair.gates["INN"], step=input_step)
 
     # NEGCAP SOURCES
     # Each source net has one trunk in the capacitor column, from the far pair row through the
     # near one to the tail's drain track. Under the bottom plate it couples only to SN and the diode.
     sp_x = cap_x + 1.5
     sn_x = sp_x + 1.0
-    for net, x in (("SP", sp_x), ("SN", sn_x)):
-        for y in (negcap.tracks[net], -negcap.tracks[twin(net)]):
-            track(top, net, negcap.x1 - 0.3, x + 0.3, y)
     trunk("SP", sp_x, -negcap.tracks["SN"], tail.tracks["SP"])
     trunk("SN", sn_x, negcap.tracks["SN"], -tail.tracks["SP"])
 
@@ -476,6 +498,7 @@ def build():
     ibn_x = centre + 0.5
     trunk("IBN", ibn_x, -tail.gates["IBN"], tail.gates["IBN"])
     trunk("S", common_x, -pair.tracks["S"], pair.tracks["S"])
+    dummy_x = (pair.right + negcap.left) / 2
     for x in ((v0 + v1) / 2, dummy_x, xmd.x1 - 0.3):
         trunk("VSS", x, -ptap_y, ptap_y)
     wire(top)
@@ -496,7 +519,7 @@ def build():
     label(top, "OUTP", "m4", loads.x1 - 0.3, output_bus)
     label(top, "OUTN", "m4", loads.x1 - 0.3, -output_bus)
     label(top, "INP", "m3", input_x, 0)
-    label(top, "INN", "m3", input_x + 0.6, 0)
+    label(top, "INN", "m3", input_x + input_step, 0)
     xf, yf = res.heads[GROUP["feedback"][0]][1]
     label(top, "FBP", "m2", xf, yf)
     label(top, "FBN", "m2", xf, -yf)
