@@ -189,7 +189,7 @@ def trunk(net, x, y0, y1):
     TRUNKS.append((net, snap(x), min(y0, y1), max(y0, y1)))
 
 
-def join(net, x, y, goal, step=0.5):
+def join(net, x, y, goal, step=1.0):
     """Runs a trunk from a track of the top half at y to goal, and the mirrored trunk of its twin,
     one step to the right where the two would overlap across the axis."""
     trunk(net, x, y, goal)
@@ -239,9 +239,11 @@ class Row:
 
 
 def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, space=0.5,
-            extend=(0.3, 0.3), gate_extend=(0.3, 0.3), gate_pitch=PITCH, mirrored=True):
+            extend=(0.3, 0.3), gate_extend=(0.3, 0.3), gate_pitch=PITCH, rail=None, gate_at=None, mirrored=True):
     """Places MOS devices side by side with their active bottoms at y, and wires sources and
-    drains to Metal2 tracks over the active and gates to tracks beyond a poly bar."""
+    drains to Metal2 tracks over the active and gates to tracks beyond a poly bar. Given a rail,
+    the sources run that far beyond the active on the side away from the gates, to a Metal1 rail
+    of taps, and get no track. Given gate_at, a shared gate bar meets its track only there."""
     row = Row()
     devices = []
     placed = []
@@ -274,7 +276,7 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
         if name is not None and not diode and d not in sd_nets:
             sd_nets.append(d)
     for name, (d, g, s), *_ in devices:
-        if name is not None and s not in sd_nets:
+        if name is not None and s not in sd_nets and rail is None:
             sd_nets.append(s)
     if gate_side < 0:
         sd_nets.reverse()
@@ -286,6 +288,7 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
     # GATE BARS
     # With one gate net the bars join into one Metal1 strip under its track. With more, every bar
     # has a stub to its own track beyond the bars, so that no track runs over another net's bar.
+    # The dummies' track comes last, which keeps the signal trunks short.
     edge = y + top + 0.25 if gate_side > 0 else y - 0.25
     bar0, bar1 = sorted((edge, edge + 0.3 * gate_side))
     bar = (bar0 + bar1) / 2
@@ -293,6 +296,7 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
     for name, (d, g, s), *_ in devices:
         if g not in gate_nets:
             gate_nets.append(g)
+    gate_nets.sort(key=lambda n: n in SUPPLIES)
     shared = len(gate_nets) == 1
     first = bar if shared else bar + gate_side * 0.65
     row.gates = {n: snap(first + gate_side * gate_pitch * k) for k, n in enumerate(gate_nets)}
@@ -315,7 +319,10 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
         right = max([right] + [x1 for x0, x1 in tied])
         rect(cell, "m1", left, bar0, right, bar1)
         if shared:
-            for f0, f1 in fingers[:: max(1, len(fingers) // 4)]:
+            chosen = fingers[:: max(1, len(fingers) // 4)]
+            if gate_at is not None:
+                chosen = {min(fingers, key=lambda f: abs(f[0] + f[1] - 2 * xg)) for xg in gate_at}
+            for f0, f1 in sorted(chosen):
                 via(cell, (f0 + f1) / 2, bar, "m1", "m2", pads=False)
                 gate_taps[g].append((f0 + f1) / 2)
         else:
@@ -329,6 +336,8 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
             n = s if k % 2 == 0 else d
             if (x0, x1) in tied:
                 rect(cell, "m1", x0, y + height if gate_side > 0 else bar0, x1, bar1 if gate_side > 0 else y)
+            elif rail is not None and n == s:
+                rect(cell, "m1", x0, y if gate_side > 0 else y + height, x1, y - rail if gate_side > 0 else y + height + rail)
             else:
                 rect(cell, "m1", centre - 0.125, row.tracks[n] - 0.145, centre + 0.125, row.tracks[n] + 0.145)
                 via(cell, centre, row.tracks[n], "m1", "m2", pads=False)
@@ -362,9 +371,12 @@ def res_row(cell, names, terminals, x, y, space=0.7):
     return row
 
 
-def taps(cell, kind, x0, x1, y, net, gap, mirrored=True):
-    """A row of tap tiles 2 um wide from x0 to x1 with their bottom at y, under a Metal2 rail."""
+def taps(cell, kind, x0, x1, y, net, gap, mirrored=True, joined=False):
+    """A row of tap tiles 2 um wide from x0 to x1 with their bottom at y, under a Metal2 rail.
+    Joined tiles also share a Metal1 strip along their bottom edge."""
     count = max(2, int((x1 - x0 + gap) // (2 + gap)))
+    if joined:
+        rect(cell, "m1", x0 + 0.07, y + 0.03, x1 - 0.07, y + 0.33)
     for k in range(count):
         xk = x0 + k * (x1 - x0 - 2) / (count - 1)
         place(cell, (kind, "2u", "1u", None), xk, y)
@@ -382,7 +394,7 @@ def build():
     half = gdstk.Cell("tia_half")
     top = gdstk.Cell("tia")
     axis_gap = 1.0
-    output_bus = 0.6
+    output_bus = 0.9
     mirror_x = 1.5
     signal_pitch = 1.2
 
@@ -445,9 +457,12 @@ def build():
     tail_width = active_width(SIZE[tail_names[0]])
     tail_x = (right - tail_width) / 2
     overhang = (max(0.3, 0.3 - tail_x), max(0.3, right - tail_x - tail_width + 0.3))
+    # Its sources run straight up into the taps, so that the long drain track has no VSS track beside
+    # it, and its gate bar meets Metal2 only at the bias trunk.
+    ibn_x = centre + 0.5
     tail = mos_row(half, tail_names, nets(tail_names, "SP", "IBN", "VSS"), tail_x, tail_y + 0.55, gate_side=-1,
-                   extend=overhang, gate_extend=overhang)
-    ptap_y = taps(half, "ptap1", tail.x0, tail.x1, tail.top + 0.5, "VSS", gap=0.5)
+                   extend=overhang, gate_extend=overhang, rail=0.8, gate_at=[ibn_x])
+    ptap_y = taps(half, "ptap1", tail.x0, tail.x1, tail.top + 0.5, "VSS", gap=0.5, joined=True)
 
     top.add(gdstk.Reference(half))
     top.add(gdstk.Reference(half, x_reflection=True))
@@ -495,7 +510,6 @@ def build():
         join("VDD", x, loads.tracks["VDD"], ntap_y)
     ibp_x = (xmb.left + xmb.right) / 2
     trunk("IBP", ibp_x, -loads.gates["IBP"], loads.gates["IBP"])
-    ibn_x = centre + 0.5
     trunk("IBN", ibn_x, -tail.gates["IBN"], tail.gates["IBN"])
     trunk("S", common_x, -pair.tracks["S"], pair.tracks["S"])
     dummy_x = (pair.right + negcap.left) / 2
