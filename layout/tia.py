@@ -418,7 +418,7 @@ def build():
                    axis_gap, dummy=dummy_of("pair"), gate_extend=(0.3, 1.2), gate_pitch=signal_pitch)
 
     # NEGCAP PAIR
-    # The source tracks may run on into the capacitor column, where the source trunks are.
+    # Its source tracks may run on into the capacitor column, where the source trunks are.
     negcap_names = interleave("negcap")
     negcap = mos_row(half, negcap_names, nets(negcap_names, "OUTP", "OUTN", "SP"), pair.right + 1.5, axis_gap,
                      dummy=dummy_of("negcap"), extend=(0.3, 4.7), gate_extend=(1.2, 0.3), gate_pitch=signal_pitch)
@@ -496,7 +496,7 @@ def build():
 
     # NEGCAP SOURCES
     # Each source net has one trunk in the capacitor column, from the far pair row through the
-    # near one to the tail's drain track. Under the bottom plate it couples only to SN and the diode.
+    # near one to the tail's drain track. Under the bottom plate they couple mostly to SN and the diode.
     sp_x = cap_x + 1.5
     sn_x = sp_x + 1.0
     trunk("SP", sp_x, -negcap.tracks["SN"], tail.tracks["SP"])
