@@ -120,6 +120,39 @@ Tail row shorter than the core
    spanning both, and the row height is the tallest resistor's. The trial then passed DRC and LVS
    against a matching schematic on a throwaway configuration.
 
+Negcap source shorted to VSS by the larger capacitor
+   With C1 at 9.5u the layout failed LVS with SP merged into VSS. The top plate's second Metal3
+   strap sat 1.5 um inside the plate's right edge and the diode's VSS trunk at the diode's right
+   end, and on the larger plate the two overlapped. The capacitor column now follows the
+   capacitor's size. The capacitor starts 1.9 um past the negcap row's last strip with the diode
+   centred under it, one SP and one SN trunk run 1.5 and 2.5 um inside its left edge, and the
+   bias and VSS trunks stay over the diode's right half. The negcap rows' source tracks run on
+   to these two trunks, so no source trunk crosses the negcap rows any more. A table edit alone
+   then passed DRC and LVS for C1 of 8u, 9u, 10u and 11u with R_S of 2.5u, 2.8u and 3.5u, each
+   against a throwaway copy of the schematic.
+
+Output wiring of the reworked TIA
+   Once LVS passed, each output carried 27.4 fF of wiring, 7.5 fF of it to the other output, each
+   input 10.0 fF, and tia_alone reached 1.807 GHz at slow_hot. Magic couples facing edges of one
+   metal up to 8 um apart, by about 41 aF/um divided by the spacing in um on Metal2, so every
+   track that ran the length of its row beside another signal added up. The negcap and input gate
+   tracks were 0.4 um apart, the crossing output trunks 0.3 um, and the two input trunks ran
+   0.4 um apart across the whole core. Tracks now stop at their last tap or trunk, each trunk sits
+   between the taps of its net, signal gate tracks are 1.2 um apart with the dummies' track last,
+   crossing trunks are 1 um apart, the input trunks two devices apart and the output buses 1.8 um
+   apart. Each output now carries 21.2 fF, 3.6 fF of it to the other, and each input 5.6 fF.
+   Moving the buses further apart cost more in longer crossing trunks than it saved.
+
+Negcap source wiring of the reworked TIA
+   SP and SN carried 18.7 and 19.4 fF of wiring to VSS, most of it along the 57 um tail rows, where
+   the drain track ran 0.6 um from a 0.6 um VSS source track and 1.1 um from the tap rail. The
+   tail's sources now run up in Metal1 into a Metal1 strip along the taps, so the drain track has
+   no VSS track beside it, and the tail's gate bar meets Metal2 only at the bias trunk. SP and SN
+   now carry 14.3 and 15.0 fF to VSS and 4.9 and 5.7 fF to IBN. SN also carries the bottom plate,
+   which lies over the diode and the bias trunk. Moving the bias and VSS trunks out from under it
+   took only 0.4 fF off SN and widened the cell by 1.4 um, so they stay. With the output changes above, tia_alone reaches 1.871 GHz at
+   slow_hot and peaks 1.40 dB at slow_cold, against 1.929 GHz and 0.92 dB on the schematic.
+
 Offset stage, LA and buffer
 ---------------------------
 
