@@ -19,14 +19,14 @@ DEVICES = [
     ("supply",   "XMCPA",     "XMCNA",     "pmos", "12u",  "0.13u", 4),
     ("supply",   "XMCPB",     "XMCNB",     "pmos", "12u",  "0.13u", 4),
     ("mirror",   "XMB",       None,        "pmos", "3u",   "0.13u", 1),
-    ("feedback", "XRFP",      "XRFN",      "rppd", "1u",   "6u",    None),
+    ("feedback", "XRFP",      "XRFN",      "rppd", "1u",   "6.4u",  None),
     ("drain",    "XRDP",      "XRDN",      "rppd", "4u",   "10u",   None),
     ("source",   "XRS",       None,        "rppd", "5u",   "2.8u",  None),
     ("negcap",   "XNC.XMPA",  "XNC.XMNA",  "nmos", "10u",  "0.2u",  2),
     ("negcap",   "XNC.XMPB",  "XNC.XMNB",  "nmos", "10u",  "0.2u",  2),
     ("tail",     "XNC.XMTP",  "XNC.XMTN",  "nmos", "128u", "0.5u",  64),
     ("diode",    "XNC.XMD",   None,        "nmos", "16u",  "0.5u",  8),
-    ("cap",      "XNC.XC1",   None,        "cmim", "9.5u", "9.5u",  None),
+    ("cap",      "XNC.XC1",   None,        "cmim", "10u",  "10u",   None),
 ]
 
 PCELLS = Path("build/gds/pcells")
@@ -166,24 +166,30 @@ def place(cell, size, x, y, rotate=False):
 # WIRING REGISTER
 # Tracks are horizontal Metal2, trunks vertical Metal3 and buses horizontal Metal4. A via is dropped
 # wherever a trunk crosses a track or a bus of its own net, and a bus spans the trunks that reach it.
+# A track given its taps is drawn only from its first tap or trunk to its last, once the trunks
+# are known, since every micron of a signal track beside another net adds to both.
 
 TRACKS = []
 TRUNKS = []
 BUSES = []
+CLIPPED = []
 
 
-def track(cell, net, x0, x1, y, width=TRACK, mirrored=False):
-    rect(cell, "m2", x0, y - width / 2, x1, y + width / 2)
+def track(cell, net, x0, x1, y, width=TRACK, mirrored=False, taps=None):
     TRACKS.append((net, x0, x1, y))
     if mirrored:
         TRACKS.append((twin(net), x0, x1, -y))
+    if taps is None:
+        rect(cell, "m2", x0, y - width / 2, x1, y + width / 2)
+    else:
+        CLIPPED.append((cell, net, x0, x1, y, width, mirrored, list(taps)))
 
 
 def trunk(net, x, y0, y1):
     TRUNKS.append((net, snap(x), min(y0, y1), max(y0, y1)))
 
 
-def join(net, x, y, goal, step=0.5):
+def join(net, x, y, goal, step=1.0):
     """Runs a trunk from a track of the top half at y to goal, and the mirrored trunk of its twin,
     one step to the right where the two would overlap across the axis."""
     trunk(net, x, y, goal)
@@ -193,6 +199,10 @@ def join(net, x, y, goal, step=0.5):
 
 def bus(net, y):
     BUSES.append((net, snap(y)))
+
+
+def crosses(net, x0, x1, y):
+    return [x for other, x, y0, y1 in TRUNKS if other == net and x0 + 0.15 <= x <= x1 - 0.15 and y0 <= y <= y1]
 
 
 def wire(cell):
@@ -208,6 +218,13 @@ def wire(cell):
         reach = [x for other, x, y0, y1 in TRUNKS if other == net and y0 <= y <= y1]
         rect(cell, "m4", min(reach) - 0.15, y - TRACK / 2, max(reach) + 0.15, y + TRACK / 2)
 
+    # Clipped tracks keep at least 0.8 um for the Metal2 area rule
+    for owner, net, x0, x1, y, width, mirrored, taps in CLIPPED:
+        ends = taps + crosses(net, x0, x1, y) + (crosses(twin(net), x0, x1, -y) if mirrored else [])
+        left, right = min(ends) - 0.15, max(ends) + 0.15
+        short = max(0.0, 0.8 - (right - left)) / 2
+        rect(owner, "m2", left - short, y - width / 2, right + short, y + width / 2)
+
 
 def label(cell, net, metal, x, y):
     number = LAYER[metal][0]
@@ -222,9 +239,11 @@ class Row:
 
 
 def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, space=0.5,
-            extend=(0.3, 0.3), gate_extend=(0.3, 0.3), mirrored=True):
+            extend=(0.3, 0.3), gate_extend=(0.3, 0.3), gate_pitch=PITCH, rail=None, gate_at=None, mirrored=True):
     """Places MOS devices side by side with their active bottoms at y, and wires sources and
-    drains to Metal2 tracks over the active and gates to tracks beyond a poly bar."""
+    drains to Metal2 tracks over the active and gates to tracks beyond a poly bar. Given a rail,
+    the sources run that far beyond the active on the side away from the gates, to a Metal1 rail
+    of taps, and get no track. Given gate_at, a shared gate bar meets its track only there."""
     row = Row()
     devices = []
     placed = []
@@ -257,7 +276,7 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
         if name is not None and not diode and d not in sd_nets:
             sd_nets.append(d)
     for name, (d, g, s), *_ in devices:
-        if name is not None and s not in sd_nets:
+        if name is not None and s not in sd_nets and rail is None:
             sd_nets.append(s)
     if gate_side < 0:
         sd_nets.reverse()
@@ -265,12 +284,11 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
     row.tracks = {}
     for k, n in enumerate(sd_nets):
         row.tracks[n] = snap(y + pitch * (k + 0.5))
-        width = min(0.6, pitch - 0.4) if n in SUPPLIES else TRACK
-        track(cell, n, row.x0, row.x1, row.tracks[n], max(width, TRACK), mirrored)
 
     # GATE BARS
     # With one gate net the bars join into one Metal1 strip under its track. With more, every bar
     # has a stub to its own track beyond the bars, so that no track runs over another net's bar.
+    # The dummies' track comes last, which keeps the signal trunks short.
     edge = y + top + 0.25 if gate_side > 0 else y - 0.25
     bar0, bar1 = sorted((edge, edge + 0.3 * gate_side))
     bar = (bar0 + bar1) / 2
@@ -278,11 +296,12 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
     for name, (d, g, s), *_ in devices:
         if g not in gate_nets:
             gate_nets.append(g)
+    gate_nets.sort(key=lambda n: n in SUPPLIES)
     shared = len(gate_nets) == 1
     first = bar if shared else bar + gate_side * 0.65
-    row.gates = {n: first + gate_side * PITCH * k for k, n in enumerate(gate_nets)}
-    for n, yg in row.gates.items():
-        track(cell, n, row.left - gate_extend[0], row.right + gate_extend[1], yg, TRACK, mirrored)
+    row.gates = {n: snap(first + gate_side * gate_pitch * k) for k, n in enumerate(gate_nets)}
+    sd_taps = {n: [] for n in row.tracks}
+    gate_taps = {n: [] for n in row.gates}
     if shared:
         rect(cell, "m1", devices[0][2][0][0] - 0.15, bar0, devices[-1][2][-1][1] + 0.15, bar1)
 
@@ -300,11 +319,16 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
         right = max([right] + [x1 for x0, x1 in tied])
         rect(cell, "m1", left, bar0, right, bar1)
         if shared:
-            for f0, f1 in fingers[:: max(1, len(fingers) // 4)]:
+            chosen = fingers[:: max(1, len(fingers) // 4)]
+            if gate_at is not None:
+                chosen = {min(fingers, key=lambda f: abs(f[0] + f[1] - 2 * xg)) for xg in gate_at}
+            for f0, f1 in sorted(chosen):
                 via(cell, (f0 + f1) / 2, bar, "m1", "m2", pads=False)
+                gate_taps[g].append((f0 + f1) / 2)
         else:
             rect(cell, "m1", middle - 0.125, bar, middle + 0.125, row.gates[g] + 0.145 * gate_side)
             via(cell, middle, row.gates[g], "m1", "m2", pads=False)
+            gate_taps[g].append(middle)
 
         # Sources even, drains odd
         for k, (x0, x1) in enumerate(strips):
@@ -312,9 +336,20 @@ def mos_row(cell, names, terminals, x, y, gate_side=1, dummy=None, diode=False, 
             n = s if k % 2 == 0 else d
             if (x0, x1) in tied:
                 rect(cell, "m1", x0, y + height if gate_side > 0 else bar0, x1, bar1 if gate_side > 0 else y)
+            elif rail is not None and n == s:
+                rect(cell, "m1", x0, y if gate_side > 0 else y + height, x1, y - rail if gate_side > 0 else y + height + rail)
             else:
                 rect(cell, "m1", centre - 0.125, row.tracks[n] - 0.145, centre + 0.125, row.tracks[n] + 0.145)
                 via(cell, centre, row.tracks[n], "m1", "m2", pads=False)
+                sd_taps[n].append(centre)
+
+    # TRACKS
+    for n, yt in row.tracks.items():
+        width = max(TRACK, min(0.6, pitch - 0.4)) if n in SUPPLIES else TRACK
+        track(cell, n, row.x0, row.x1, yt, width, mirrored, taps=sd_taps[n])
+    for n, yg in row.gates.items():
+        track(cell, n, row.left - gate_extend[0], row.right + gate_extend[1], yg, TRACK, mirrored, taps=gate_taps[n])
+    row.centres = [(name, (f[0][0] + f[-1][1]) / 2) for name, _, f, _, _ in devices]
     row.top = max(row.gates.values()) + TRACK / 2 if gate_side > 0 else y + top
     return row
 
@@ -336,9 +371,12 @@ def res_row(cell, names, terminals, x, y, space=0.7):
     return row
 
 
-def taps(cell, kind, x0, x1, y, net, gap, mirrored=True):
-    """A row of tap tiles 2 um wide from x0 to x1 with their bottom at y, under a Metal2 rail."""
+def taps(cell, kind, x0, x1, y, net, gap, mirrored=True, joined=False):
+    """A row of tap tiles 2 um wide from x0 to x1 with their bottom at y, under a Metal2 rail.
+    Joined tiles also share a Metal1 strip along their bottom edge."""
     count = max(2, int((x1 - x0 + gap) // (2 + gap)))
+    if joined:
+        rect(cell, "m1", x0 + 0.07, y + 0.03, x1 - 0.07, y + 0.33)
     for k in range(count):
         xk = x0 + k * (x1 - x0 - 2) / (count - 1)
         place(cell, (kind, "2u", "1u", None), xk, y)
@@ -356,8 +394,9 @@ def build():
     half = gdstk.Cell("tia_half")
     top = gdstk.Cell("tia")
     axis_gap = 1.0
-    output_bus = 0.6
+    output_bus = 0.9
     mirror_x = 1.5
+    signal_pitch = 1.2
 
     # PMOS SOURCES
     pmos = [n for n in GROUP["load"] + GROUP["supply"] if n not in N_HALF]
@@ -376,12 +415,13 @@ def build():
     source_x = res.x1 + 1.0
     pair_names = interleave("pair")
     pair = mos_row(half, pair_names, nets(pair_names, "OUTP", "INP", "S"), source_x + um(source_l) + 1.6,
-                   axis_gap, dummy=dummy_of("pair"))
+                   axis_gap, dummy=dummy_of("pair"), gate_extend=(0.3, 1.2), gate_pitch=signal_pitch)
 
     # NEGCAP PAIR
+    # Its source tracks may run on into the capacitor column, where the source trunks are.
     negcap_names = interleave("negcap")
-    negcap = mos_row(half, negcap_names, nets(negcap_names, "OUTP", "OUTN", "SP"), pair.x1 + 1.2, axis_gap,
-                     dummy=dummy_of("negcap"))
+    negcap = mos_row(half, negcap_names, nets(negcap_names, "OUTP", "OUTN", "SP"), pair.right + 1.5, axis_gap,
+                     dummy=dummy_of("negcap"), extend=(0.3, 4.7), gate_extend=(1.2, 0.3), gate_pitch=signal_pitch)
 
     # MIRROR AND SOURCE RESISTOR ON THE AXIS
     mirror = GROUP["mirror"][0]
@@ -398,31 +438,39 @@ def build():
     track(top, "S", (s0 + s1) / 2 - 0.2, common_x + 0.3, 0, 0.4)
     track(top, "VSS", (v0 + v1) / 2 - 0.2, (v0 + v1) / 2 + 0.2, 0, 0.4)
 
-    # TAIL DIODE ON THE AXIS, UNDER THE CAPACITOR
+    # NEGCAP CAPACITOR AND TAIL DIODE ON THE AXIS
+    # The capacitor takes the column beyond the negcap pair, and the diode sits under its centre.
+    c1_size = SIZE["XNC.XC1"]
+    cap_w, cap_l = um(c1_size[1]), um(c1_size[2])
+    cap_x = negcap.right + 1.9
+    centre = cap_x + cap_w / 2
     diode = GROUP["diode"][0]
-    xmd = mos_row(top, [diode], {diode: ("IBN", "IBN", "VSS")}, negcap.x1 + 1.0,
+    xmd = mos_row(top, [diode], {diode: ("IBN", "IBN", "VSS")}, centre - active_width(SIZE[diode]) / 2,
                   -um(SIZE[diode][1]) / SIZE[diode][3] / 2, diode=True, mirrored=False)
-    _, cap_w, cap_l, _ = SIZE["XNC.XC1"]
-    right = max(xmd.x1, xmd.x0 + um(cap_w) + 0.6)
+    right = max(xmd.x1, cap_x + cap_w + 0.6)
+    island = cap_l / 2 + 2.0
 
     # NEGCAP TAILS
     # The tail row is centred on the core, and its rails span the wider of the two.
-    tail_y = max(pair.top, negcap.top, res.top, ntap_y + 0.5) + 1.2
+    tail_y = max(pair.top, negcap.top, res.top, ntap_y + 0.5, island + 0.8) + 1.2
     tail_names = interleave("tail")
     tail_width = active_width(SIZE[tail_names[0]])
     tail_x = (right - tail_width) / 2
     overhang = (max(0.3, 0.3 - tail_x), max(0.3, right - tail_x - tail_width + 0.3))
+    # Its sources run straight up into the taps, so that the long drain track has no VSS track beside
+    # it, and its gate bar meets Metal2 only at the bias trunk.
+    ibn_x = centre + 0.5
     tail = mos_row(half, tail_names, nets(tail_names, "SP", "IBN", "VSS"), tail_x, tail_y + 0.55, gate_side=-1,
-                   extend=overhang, gate_extend=overhang)
-    ptap_y = taps(half, "ptap1", tail.x0, tail.x1, tail.top + 0.5, "VSS", gap=0.5)
+                   extend=overhang, gate_extend=overhang, rail=0.8, gate_at=[ibn_x])
+    ptap_y = taps(half, "ptap1", tail.x0, tail.x1, tail.top + 0.5, "VSS", gap=0.5, joined=True)
 
     top.add(gdstk.Reference(half))
     top.add(gdstk.Reference(half, x_reflection=True))
 
-    # OUTPUTS AND NEGCAP SOURCES
-    # OUTP runs on Metal4 above the axis and OUTN below it. Each row's output and negcap source
-    # tracks get their own trunk to the bus or to the tail's drain track.
-    goal = {"OUTP": output_bus, "OUTN": -output_bus, "SP": tail.tracks["SP"], "SN": -tail.tracks["SP"]}
+    # OUTPUTS
+    # OUTP runs on Metal4 above the axis and OUTN below it. In each row one trunk a net takes its
+    # drain and gate tracks to the bus.
+    goal = {"OUTP": output_bus, "OUTN": -output_bus}
     bus("OUTP", output_bus)
     bus("OUTN", -output_bus)
     join("OUTP", loads.x1 - 0.3, loads.tracks["OUTP"], output_bus)
@@ -431,16 +479,28 @@ def build():
         join(near, xn - 0.25, yn, goal[near])
         if far == "VDD":
             join("VDD", xf, yf, ntap_y)
-    for row, x in ((pair, pair.x0 + 1.6), (negcap, negcap.x0 + 0.8)):
-        for net, y in list(row.tracks.items()) + list(row.gates.items()):
-            if net in goal:
-                join(net, x, y, goal[net])
-                x += 1.0
-        row.free = x
+
+    # Each trunk sits between the taps of its net, so that its tracks stay short. In the negcap
+    # row the drain of one device and the gate of the other share a net.
+    pair_x = [x for _, x in pair.centres]
+    negcap_x = [x for _, x in negcap.centres]
+    for row, outp_x, outn_x in ((pair, pair_x[2], pair_x[3]), (negcap, negcap_x[1], negcap_x[2])):
+        for net, x in (("OUTP", outp_x), ("OUTN", outn_x)):
+            join(net, x, max(y for n, y in list(row.tracks.items()) + list(row.gates.items()) if n == net), goal[net])
 
     # INPUTS
-    input_x = pair.free + 0.8
-    join("INP", input_x, pair.gates["INP"], -pair.gates["INN"], step=0.6)
+    # The two input trunks cross the whole core, so they run two devices apart.
+    input_x = pair_x[2] + 0.6
+    input_step = pair_x[4] - input_x
+    join("INP", input_x, pair.gates["INP"], -pair.gates["INN"], step=input_step)
+
+    # NEGCAP SOURCES
+    # Each source net has one trunk in the capacitor column, from the far pair row through the
+    # near one to the tail's drain track. Under the bottom plate they couple mostly to SN and the diode.
+    sp_x = cap_x + 1.5
+    sn_x = sp_x + 1.0
+    trunk("SP", sp_x, -negcap.tracks["SN"], tail.tracks["SP"])
+    trunk("SN", sn_x, negcap.tracks["SN"], -tail.tracks["SP"])
 
     # SUPPLIES AND BIAS
     bus("VDD", ntap_y)
@@ -450,37 +510,30 @@ def build():
         join("VDD", x, loads.tracks["VDD"], ntap_y)
     ibp_x = (xmb.left + xmb.right) / 2
     trunk("IBP", ibp_x, -loads.gates["IBP"], loads.gates["IBP"])
-    ibn_x = (xmd.x0 + xmd.x1) / 2
     trunk("IBN", ibn_x, -tail.gates["IBN"], tail.gates["IBN"])
     trunk("S", common_x, -pair.tracks["S"], pair.tracks["S"])
-    for x in ((v0 + v1) / 2, pair.x1 - 0.4, negcap.x0 + 0.2, xmd.x1 - 0.3):
+    dummy_x = (pair.right + negcap.left) / 2
+    for x in ((v0 + v1) / 2, dummy_x, xmd.x1 - 0.3):
         trunk("VSS", x, -ptap_y, ptap_y)
     wire(top)
 
     # NEGCAP CAPACITOR
     # The top plate reaches SP through a TopMetal1 tongue and an island of Metal5 beyond the
     # bottom plate, which is SN.
-    c1 = place(top, SIZE["XNC.XC1"], xmd.x0, -um(cap_l) / 2)
+    c1 = place(top, c1_size, cap_x, -cap_l / 2)
     (p0, q0, p1, q1), = c1.on("tm1")
     (m0, n0, m1, n1), = c1.on("m5")
-    island = n1 + 1.4
-    rect(top, "tm1", p0, q1 - 1.7, p1, island + 0.8)
-    rect(top, "m5", p0 + 0.5, island - 0.5, p1 - 0.5, island + 0.5)
-    for xv in (p0 + 1.5, p1 - 1.5):
-        square(top, "tv1", xv, island, 0.42)
-        via(top, xv, island, "m3", "m5")
-        rect(top, "m3", xv - 0.15, island, xv + 0.15, tail.tracks["SP"] + 0.15)
-        via(top, xv, tail.tracks["SP"], "m2", "m3")
-    for xv in (m0 + 1.0, m1 - 1.0):
-        via(top, xv, n0 + 0.3, "m3", "m5")
-        rect(top, "m3", xv - 0.15, -tail.tracks["SP"] - 0.15, xv + 0.15, n0 + 0.3)
-        via(top, xv, -tail.tracks["SP"], "m2", "m3")
+    rect(top, "tm1", p0, q1 - 1.7, sp_x + 1.0, island + 0.8)
+    rect(top, "m5", sp_x - 0.5, island - 0.5, sp_x + 0.5, island + 0.5)
+    square(top, "tv1", sp_x, island, 0.42)
+    via(top, sp_x, island, "m3", "m5")
+    via(top, sn_x, n0 + 0.3, "m3", "m5")
 
     # PORTS
     label(top, "OUTP", "m4", loads.x1 - 0.3, output_bus)
     label(top, "OUTN", "m4", loads.x1 - 0.3, -output_bus)
     label(top, "INP", "m3", input_x, 0)
-    label(top, "INN", "m3", input_x + 0.6, 0)
+    label(top, "INN", "m3", input_x + input_step, 0)
     xf, yf = res.heads[GROUP["feedback"][0]][1]
     label(top, "FBP", "m2", xf, yf)
     label(top, "FBN", "m2", xf, -yf)
