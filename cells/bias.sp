@@ -1,92 +1,111 @@
 .subckt bias VDD VSS EN IBP_TIA IBN_TIA IBN_OS IBN_LA1 IBN_LA2 IBN_LA3 IBN_BUF IREF_DAC
 
-* BETA MULTIPLIER
-XM1 N N VSS VSS sg13_lv_nmos w=40u l=1u ng=8
-XM2 P N SOURCE VSS sg13_lv_nmos w=320u l=1u ng=64
-XRS SOURCE VSS VSS rppd w=2u l=17.5u
-XMP1 N P VDD VDD sg13_lv_pmos w=40u l=1u ng=8
-XMP2 P P VDD VDD sg13_lv_pmos w=40u l=1u ng=8
-
-* START-UP
-XMS1 START ENB VDD VDD sg13_lv_pmos w=0.15u l=10u
-XMS2 P START N VSS sg13_lv_nmos w=1u l=0.5u
-XMS3 START N VSS VSS sg13_lv_nmos w=5u l=1u
-
 * ENABLE
 XMINVP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMINVN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMOFFP P EN VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMOFFN N ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMOFFK SINK ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMOFFC CASCODE ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMOFFS START ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMOFFQ FLAT EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMOFFA FOLLOW ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* PTAT OUTPUT
-XMTIAN IBN_TIA P VDD VDD sg13_lv_pmos w=40u l=1u ng=8
-
-* CASCODED CORE FOR THE CHAIN
-* A second beta multiplier, K = 8 in weak inversion like the first, with cascodes so that
-* M1 and M2 sit at the same V_DS. Without them the DIBL term of the first core makes its
-* current 0.63x typ at slow_cold and 0.96x at fast_cold, far from a clean PTAT/R.
-XMG1 FOOT1 BASE VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+* PTAT CORE
+* K = 8 beta multiplier in weak inversion. M1 is a plain diode; the cascode on M2 takes the
+* supply swing of MIRROR, and the PMOS cascodes hold the mirror ratio, so the current does not
+* follow VDD.
+XMG1 BASE BASE VSS VSS sg13_lv_nmos w=40u l=1u ng=8  ; 39 uA typ, 25 uA at slow_cold
 XMG2 FOOT2 BASE DEGEN VSS sg13_lv_nmos w=320u l=1u ng=64
-XRG DEGEN VSS VSS rppd w=2u l=17.5u  ; 37 uA typ
-XMGC1 BASE SHIELD FOOT1 VSS sg13_lv_nmos w=5u l=0.5u  ; V_DS of M1 and M2 0.15 to 0.29 V
-XMGC2 MIRROR SHIELD FOOT2 VSS sg13_lv_nmos w=40u l=0.5u ng=8
-XMGP1 BASE MIRROR VDD VDD sg13_lv_pmos w=40u l=1u ng=4
-XMGP2 MIRROR MIRROR VDD VDD sg13_lv_pmos w=40u l=1u ng=4
+XRG DEGEN VSS VSS rppd w=2u l=15u
+XMGC2 MIRROR SHIELD FOOT2 VSS sg13_lv_nmos w=32u l=2u ng=4  ; 2 um for its gain, 70 mV above V_DS,sat at slow_hot
+XMGP1 UPPER1 MIRROR VDD VDD sg13_lv_pmos w=40u l=1u ng=4
+XMGQ1 BASE ROOF UPPER1 VDD sg13_lv_pmos w=40u l=0.5u ng=4  ; cascodes at 1 uA/um, as on every output
+XMGP2 UPPER2 MIRROR VDD VDD sg13_lv_pmos w=40u l=1u ng=4
+XMGQ2 MIRROR ROOF UPPER2 VDD sg13_lv_pmos w=40u l=0.5u ng=4
 
-* CASCODE GATE
-* V_GS of a replica plus an I*R on rppd
-XMGPS SHIELD MIRROR VDD VDD sg13_lv_pmos w=20u l=1u ng=2
-XRGS SHIELD SHIFTED VSS rppd w=0.5u l=24u
+* CASCODE GATES
+* SHIELD is V_GS plus a PTAT drop, which keeps M2 above V_DS,sat from -40 to 105 C. Its small
+* supply-fed share stops the core from resting with the NMOS cascode off.
+XMGPS UPPERS MIRROR VDD VDD sg13_lv_pmos w=20u l=1u ng=2
+XMGQS SHIELD ROOF UPPERS VDD sg13_lv_pmos w=20u l=0.5u ng=2
+XMSA SHIELD ENB VDD VDD sg13_lv_pmos w=0.15u l=10u  ; under 1 uA
+XRGS SHIELD SHIFTED VSS rppd w=0.5u l=20u
 XMGS SHIFTED SHIFTED VSS VSS sg13_lv_nmos w=2.5u l=0.5u
+* ROOF follows MIRROR one V_GS down, so the PMOS mains keep 0.2 to 0.34 V across them at any
+* current and the cascodes never starve the core on its way up.
+XMRF VDD MIRROR ROOF VSS sg13_lv_nmos w=10u l=0.5u
+XMRS ROOF BASE VSS VSS sg13_lv_nmos w=5u l=1u  ; M1/8, the follower's bias
+XMRL ROOF EN VSS VSS sg13_lv_nmos w=0.15u l=10u  ; keeps the follower alive while the core is off
 
-* CHAIN CORE START-UP
+* START-UP
+* KICK lifts BASE and SHIELD together until a copy of M1 conducts, so the core leaves its zero
+* state within 0.2 us of EN rising on a live supply.
 XMGS1 KICK ENB VDD VDD sg13_lv_pmos w=0.15u l=10u
-XMGS2 MIRROR KICK BASE VSS sg13_lv_nmos w=1u l=0.5u
+XMGS2 VDD KICK BASE VSS sg13_lv_nmos w=1u l=0.5u
 XMGS3 KICK BASE VSS VSS sg13_lv_nmos w=5u l=1u
-
-* CHAIN CORE ENABLE
-XMGOFFP MIRROR EN VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMGOFFN BASE ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMGOFFC SHIELD ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMGOFFK KICK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* CHAIN OUTPUTS
-* Each tail current is 78 % cascoded PTAT/R and 22 % V_GS/R, about T^0.75/R. Pairs in
-* moderate inversion keep gm*R_L flat on that, within 0.7 dB over the corners.
-XMOS IBN_OS MIRROR VDD VDD sg13_lv_pmos w=33.4u l=1u ng=4
-XMOSF IBN_OS FLAT VDD VDD sg13_lv_pmos w=9.5u l=1u ng=2
-XMLA1 IBN_LA1 MIRROR VDD VDD sg13_lv_pmos w=33.4u l=1u ng=4
-XMLA1F IBN_LA1 FLAT VDD VDD sg13_lv_pmos w=9.5u l=1u ng=2
-XMLA2 IBN_LA2 MIRROR VDD VDD sg13_lv_pmos w=33.4u l=1u ng=4
-XMLA2F IBN_LA2 FLAT VDD VDD sg13_lv_pmos w=9.5u l=1u ng=2
-XMLA3 IBN_LA3 MIRROR VDD VDD sg13_lv_pmos w=33.4u l=1u ng=4
-XMLA3F IBN_LA3 FLAT VDD VDD sg13_lv_pmos w=9.5u l=1u ng=2
-XMBUF IBN_BUF MIRROR VDD VDD sg13_lv_pmos w=33.4u l=1u ng=4
-XMBUFF IBN_BUF FLAT VDD VDD sg13_lv_pmos w=9.5u l=1u ng=2
-
-* CASCODED SINK FOR IBP_TIA
-XMPS SINK P VDD VDD sg13_lv_pmos w=10u l=1u ng=2
-XMRC SINK CASCODE SHIFT VSS sg13_lv_nmos w=10u l=1u ng=2
-XMREF SHIFT SINK VSS VSS sg13_lv_nmos w=10u l=1u ng=2
-XMPC CASCODE P VDD VDD sg13_lv_pmos w=5u l=1u
-XRC CASCODE CASCODED VSS rppd w=0.5u l=64u
-XMVC CASCODED CASCODED VSS VSS sg13_lv_nmos w=5u l=1u
-XMTIAC IBP_TIA CASCODE TAIL VSS sg13_lv_nmos w=40u l=1u ng=8
-XMTIAP TAIL SINK VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+XMGS4 VDD KICK SHIELD VSS sg13_lv_nmos w=1u l=0.5u
 
 * VGS OVER R BRANCH
-XMPB FOLLOW P VDD VDD sg13_lv_pmos w=5u l=1u
+XMPB UPPERB MIRROR VDD VDD sg13_lv_pmos w=5u l=1u
+XMQB FOLLOW ROOF UPPERB VDD sg13_lv_pmos w=5u l=0.5u
 XMA FOLLOW VGS VSS VSS sg13_lv_nmos w=5u l=1u
 XMF FLAT FOLLOW VGS VSS sg13_lv_nmos w=10u l=1u ng=2
-XR2 VGS VSS VSS rppd w=0.5u l=76u
-XMQ FLAT FLAT VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XR2 VGS VSS VSS rppd w=0.5u l=76u  ; 7.3 uA typ
+XMQ UPPERF FLAT VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XMQF FLAT ROOF UPPERF VDD sg13_lv_pmos w=8u l=0.5u
+
+* ENABLE SWITCHES
+XMOFFP MIRROR EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMOFFN BASE ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMOFFS SHIELD ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMOFFK KICK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMOFFQ FLAT EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMOFFA FOLLOW ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMOFFT SINK ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMOFFC CASCODE ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMOFFB BOOST ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* TIA OUTPUTS
+XMTN UPPERN MIRROR VDD VDD sg13_lv_pmos w=40u l=1u ng=8  ; 40 uA typ
+XMTNQ IBN_TIA ROOF UPPERN VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMPS UPPERP MIRROR VDD VDD sg13_lv_pmos w=10.4u l=1u ng=2  ; 10 uA into the 4:1 sink
+XMPSQ SINK ROOF UPPERP VDD sg13_lv_pmos w=10u l=0.5u ng=2
+XMRC SINK CASCODE SHIFT VSS sg13_lv_nmos w=10u l=1u ng=2
+XMREF SHIFT SINK VSS VSS sg13_lv_nmos w=10u l=1u ng=2
+XMTIAC IBP_TIA BOOST TAIL VSS sg13_lv_nmos w=40u l=1u ng=8
+XMTIAP TAIL SINK VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+XMPC CASCODE MIRROR VDD VDD sg13_lv_pmos w=5u l=0.5u
+XRC CASCODE CASCODED VSS rppd w=0.5u l=64u
+XMVC CASCODED CASCODED VSS VSS sg13_lv_nmos w=5u l=1u
+* The TIA's diode on IBP_TIA follows VDD, so a plain cascode let the sink move 1 % over the
+* supply. This amplifier holds TAIL at the reference's SHIFT.
+XMBT BSOURCE MIRROR VDD VDD sg13_lv_pmos w=2u l=0.5u  ; 2 uA
+XMBA BOOST TAIL BSOURCE BSOURCE sg13_lv_pmos w=1u l=1u
+XMBB BDIODE SHIFT BSOURCE BSOURCE sg13_lv_pmos w=1u l=1u
+XMBD BDIODE BDIODE VSS VSS sg13_lv_nmos w=2u l=1u
+XMBM BOOST BDIODE VSS VSS sg13_lv_nmos w=2u l=1u
 
 * DAC REFERENCE
-XMDQ IREF_DAC FLAT VDD VDD sg13_lv_pmos w=2.28u l=1u
-XMDP IREF_DAC P VDD VDD sg13_lv_pmos w=0.81u l=1u
+* 80 % V_GS/R and 20 % PTAT/R, flat from -40 to 105 C
+XMDQ UPPERD FLAT VDD VDD sg13_lv_pmos w=2.55u l=1u
+XMDP UPPERD MIRROR VDD VDD sg13_lv_pmos w=0.6u l=1u
+XMDR IREF_DAC ROOF UPPERD VDD sg13_lv_pmos w=3.2u l=0.5u  ; 3.1 uA typ
+
+* CHAIN OUTPUTS
+* Each pin takes 21 % PTAT/R and 79 % V_GS/R, 42 uA typ, the mix that holds the chain gain over
+* process and temperature with the tail loops of the stages. EN low pulls the tail gates down.
+XMOS UPPEROS MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
+XMOSF UPPEROS FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMOSQ IBN_OS ROOF UPPEROS VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMOSOFF IBN_OS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMLA1 UPPERLA1 MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
+XMLA1F UPPERLA1 FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMLA1Q IBN_LA1 ROOF UPPERLA1 VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMLA1OFF IBN_LA1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMLA2 UPPERLA2 MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
+XMLA2F UPPERLA2 FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMLA2Q IBN_LA2 ROOF UPPERLA2 VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMLA2OFF IBN_LA2 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMLA3 UPPERLA3 MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
+XMLA3F UPPERLA3 FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMLA3Q IBN_LA3 ROOF UPPERLA3 VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMLA3OFF IBN_LA3 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMBUF UPPERBUF MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
+XMBUFF UPPERBUF FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMBUFQ IBN_BUF ROOF UPPERBUF VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMBUFOFF IBN_BUF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends
