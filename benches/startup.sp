@@ -1,13 +1,17 @@
-* Start-up of the whole receiver under a 20 us supply ramp, dark, logic held in reset
+* Start-up of the whole receiver under a 20 us supply ramp, then an EN cycle on the live supply
 .include cells/rx.sp
 
 * SUPPLY RAMP
 vsupply vdd_source 0 pwl(0 0 20u {vdd})
 rsupply vdd_source vdd 0.2
 
+* ENABLE
+* EN follows the ramp, falls at 25 us for 2 us and rises again with 10 ns edges.
+venable en_source 0 pwl(0 0 20u {vdd} 25u {vdd} 25.01u 0 27u 0 27.01u {vdd})
+renable en_source en 1k
+
 * RECEIVER
 xrx inp inn outp outn en trim_clk cmp code5 code4 code3 code2 code1 code0 vdd 0 rx
-ren en vdd 1k
 cphotodiode inp 0 200f
 cdummy inn 0 200f
 cserdes_p outp 0 100f
@@ -23,24 +27,70 @@ rcode1 code1 0 1k
 rcode0 code0 0 1k
 
 .control
-save v(vdd) i(vsupply) @n.xrx.xbias.xm1.nsg13_lv_nmos[ids] @n.xrx.xbias.xmg1.nsg13_lv_nmos[ids]
-tran 20n 25u
+save v(vdd) v(en) i(vsupply)
++ @n.xrx.xbias.xmg1.nsg13_lv_nmos[ids] @n.xrx.xbias.xmgs.nsg13_lv_nmos[ids]
++ @n.xrx.xbias.xmq.nsg13_lv_pmos[ids] @n.xrx.xbias.xmrf.nsg13_lv_nmos[ids]
++ @n.xrx.xoffset.xmt.nsg13_lv_nmos[ids] @n.xrx.xla1.xmt.nsg13_lv_nmos[ids]
++ @n.xrx.xla2.xmt.nsg13_lv_nmos[ids] @n.xrx.xla3.xmt.nsg13_lv_nmos[ids]
++ @n.xrx.xbuffer.xmt.nsg13_lv_nmos[ids]
++ @n.xrx.xtia.xnc.xmd.nsg13_lv_nmos[ids] @n.xrx.xtia.xmb.nsg13_lv_pmos[ids]
++ @n.xrx.xdac.xmref.nsg13_lv_nmos[ids]
+tran 20n 29u
 
-* REFERENCE CURRENTS 5 US AFTER THE RAMP
-* Each of the two beta-multiplier cores has its own zero-current state, so the lower one counts.
-meas tran core_tia find @n.xrx.xbias.xm1.nsg13_lv_nmos[ids] at=25u
-meas tran core_chain find @n.xrx.xbias.xmg1.nsg13_lv_nmos[ids] at=25u
-let iref_tia_ua = core_tia * 1e6
-let iref_chain_ua = core_chain * 1e6
-let iref_ua = iref_tia_ua
-if iref_chain_ua lt iref_ua
-  let iref_ua = iref_chain_ua
-end
-echo "iref_tia_ua = $&iref_tia_ua"
-echo "iref_chain_ua = $&iref_chain_ua"
+* REFERENCE CURRENT 5 US AFTER THE RAMP
+meas tran core_a find @n.xrx.xbias.xmg1.nsg13_lv_nmos[ids] at=25u
+let iref_ua = core_a * 1e6
 echo "iref_ua = $&iref_ua"
 meas tran supply_a find i(vsupply) at=25u
 let supply_ma = -supply_a * 1000
 echo "supply_ma = $&supply_ma"
+
+* EN LOW
+meas tran supply_off_a find i(vsupply) at=26.9u
+let supply_off_ua = -supply_off_a * 1e6
+echo "supply_off_ua = $&supply_off_ua"
+
+* RESTART AFTER EN RISES
+* Each current must come back to 90 % of its value before EN fell. restart_us is the latest of
+* the cores (PTAT core, its cascode gates and the V_GS/R branch), restart_outputs_us the latest of
+* the chain tails and the TIA and DAC bias currents.
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran enable_at when v(en)=half rise=1 from=26u
+let core = abs(@n.xrx.xbias.xmg1.nsg13_lv_nmos[ids])
+let shield = abs(@n.xrx.xbias.xmgs.nsg13_lv_nmos[ids])
+let roof = abs(@n.xrx.xbias.xmrf.nsg13_lv_nmos[ids])
+let flat = abs(@n.xrx.xbias.xmq.nsg13_lv_pmos[ids])
+let offset_tail = abs(@n.xrx.xoffset.xmt.nsg13_lv_nmos[ids])
+let la1_tail = abs(@n.xrx.xla1.xmt.nsg13_lv_nmos[ids])
+let la2_tail = abs(@n.xrx.xla2.xmt.nsg13_lv_nmos[ids])
+let la3_tail = abs(@n.xrx.xla3.xmt.nsg13_lv_nmos[ids])
+let buffer_tail = abs(@n.xrx.xbuffer.xmt.nsg13_lv_nmos[ids])
+let negcap_bias = abs(@n.xrx.xtia.xnc.xmd.nsg13_lv_nmos[ids])
+let load_bias = abs(@n.xrx.xtia.xmb.nsg13_lv_pmos[ids])
+let dac_bias = abs(@n.xrx.xdac.xmref.nsg13_lv_nmos[ids])
+let restart_us = 0
+foreach name core shield roof flat
+  meas tran before find {$name} at=24.9u
+  let target = 0.9 * before
+  meas tran back_at when {$name}=target rise=1 from=27u
+  let delay_us = (back_at - enable_at) * 1e6
+  echo "restart_{$name}_us = $&delay_us"
+  if delay_us gt restart_us
+    let restart_us = delay_us
+  end
+end
+let restart_outputs_us = 0
+foreach name offset_tail la1_tail la2_tail la3_tail buffer_tail negcap_bias load_bias dac_bias
+  meas tran before find {$name} at=24.9u
+  let target = 0.9 * before
+  meas tran back_at when {$name}=target rise=1 from=27u
+  let delay_us = (back_at - enable_at) * 1e6
+  echo "restart_{$name}_us = $&delay_us"
+  if delay_us gt restart_outputs_us
+    let restart_outputs_us = delay_us
+  end
+end
+echo "restart_us = $&restart_us"
+echo "restart_outputs_us = $&restart_outputs_us"
 .endc
 .end
