@@ -1,4 +1,4 @@
-* Tail margins and pair gm/ID of the whole receiver at 10 uA average light, DAC at code 31
+* Tail margins, bias currents and pair gm/ID of the whole receiver at 10 uA average light, DAC at code 31
 .include cells/rx.sp
 .include benches/harness/fixed_code.inc
 .param code=31
@@ -23,6 +23,99 @@ echo "buffer_tail_mv = $&buffer_tail_mv"
 echo "negcap_tail_mv = $&negcap_tail_mv"
 echo "tia_load_mv = $&tia_load_mv"
 
+* TAIL REGULATION MARGINS
+* The replica of each stage (replica tail and pair) and its return path (PMOS mirror, its
+* cascode and the sink on the tail gate) must stay saturated, so the lower margin of each
+* group is listed.
+let offset_replica_mv = (v(xrx.xoffset.replica) - @n.xrx.xoffset.xmrt.nsg13_lv_nmos[vdss]) * 1000
+let pair_mv = (v(xrx.xoffset.rdrain) - v(xrx.xoffset.replica) - @n.xrx.xoffset.xmra.nsg13_lv_nmos[vdss]) * 1000
+if pair_mv lt offset_replica_mv
+  let offset_replica_mv = pair_mv
+end
+let offset_return_mv = (v(vdd) - v(xrx.xoffset.middle) - abs(@n.xrx.xoffset.xmpm.nsg13_lv_pmos[vdss])) * 1000
+let cascode_mv = (v(xrx.xoffset.middle) - v(xrx.xoffset.return) - abs(@n.xrx.xoffset.xmpc.nsg13_lv_pmos[vdss])) * 1000
+let sink_mv = (v(xrx.ibn_os) - @n.xrx.xoffset.xms.nsg13_lv_nmos[vdss]) * 1000
+if cascode_mv lt offset_return_mv
+  let offset_return_mv = cascode_mv
+end
+if sink_mv lt offset_return_mv
+  let offset_return_mv = sink_mv
+end
+let la1_replica_mv = (v(xrx.xla1.replica) - @n.xrx.xla1.xmrt.nsg13_lv_nmos[vdss]) * 1000
+let pair_mv = (v(xrx.xla1.rdrain) - v(xrx.xla1.replica) - @n.xrx.xla1.xmra.nsg13_lv_nmos[vdss]) * 1000
+if pair_mv lt la1_replica_mv
+  let la1_replica_mv = pair_mv
+end
+let la1_return_mv = (v(vdd) - v(xrx.xla1.middle) - abs(@n.xrx.xla1.xmpm.nsg13_lv_pmos[vdss])) * 1000
+let cascode_mv = (v(xrx.xla1.middle) - v(xrx.xla1.return) - abs(@n.xrx.xla1.xmpc.nsg13_lv_pmos[vdss])) * 1000
+let sink_mv = (v(xrx.ibn_la1) - @n.xrx.xla1.xms.nsg13_lv_nmos[vdss]) * 1000
+if cascode_mv lt la1_return_mv
+  let la1_return_mv = cascode_mv
+end
+if sink_mv lt la1_return_mv
+  let la1_return_mv = sink_mv
+end
+let la2_replica_mv = (v(xrx.xla2.replica) - @n.xrx.xla2.xmrt.nsg13_lv_nmos[vdss]) * 1000
+let pair_mv = (v(xrx.xla2.rdrain) - v(xrx.xla2.replica) - @n.xrx.xla2.xmra.nsg13_lv_nmos[vdss]) * 1000
+if pair_mv lt la2_replica_mv
+  let la2_replica_mv = pair_mv
+end
+let la2_return_mv = (v(vdd) - v(xrx.xla2.middle) - abs(@n.xrx.xla2.xmpm.nsg13_lv_pmos[vdss])) * 1000
+let cascode_mv = (v(xrx.xla2.middle) - v(xrx.xla2.return) - abs(@n.xrx.xla2.xmpc.nsg13_lv_pmos[vdss])) * 1000
+let sink_mv = (v(xrx.ibn_la2) - @n.xrx.xla2.xms.nsg13_lv_nmos[vdss]) * 1000
+if cascode_mv lt la2_return_mv
+  let la2_return_mv = cascode_mv
+end
+if sink_mv lt la2_return_mv
+  let la2_return_mv = sink_mv
+end
+let la3_replica_mv = (v(xrx.xla3.replica) - @n.xrx.xla3.xmrt.nsg13_lv_nmos[vdss]) * 1000
+let pair_mv = (v(xrx.xla3.rdrain) - v(xrx.xla3.replica) - @n.xrx.xla3.xmra.nsg13_lv_nmos[vdss]) * 1000
+if pair_mv lt la3_replica_mv
+  let la3_replica_mv = pair_mv
+end
+let la3_return_mv = (v(vdd) - v(xrx.xla3.middle) - abs(@n.xrx.xla3.xmpm.nsg13_lv_pmos[vdss])) * 1000
+let cascode_mv = (v(xrx.xla3.middle) - v(xrx.xla3.return) - abs(@n.xrx.xla3.xmpc.nsg13_lv_pmos[vdss])) * 1000
+let sink_mv = (v(xrx.ibn_la3) - @n.xrx.xla3.xms.nsg13_lv_nmos[vdss]) * 1000
+if cascode_mv lt la3_return_mv
+  let la3_return_mv = cascode_mv
+end
+if sink_mv lt la3_return_mv
+  let la3_return_mv = sink_mv
+end
+let buffer_replica_mv = (v(xrx.xbuffer.replica) - @n.xrx.xbuffer.xmrt.nsg13_lv_nmos[vdss]) * 1000
+let pair_mv = (v(xrx.xbuffer.rdrain) - v(xrx.xbuffer.replica) - @n.xrx.xbuffer.xmra.nsg13_lv_nmos[vdss]) * 1000
+if pair_mv lt buffer_replica_mv
+  let buffer_replica_mv = pair_mv
+end
+let buffer_return_mv = (v(vdd) - v(xrx.xbuffer.middle) - abs(@n.xrx.xbuffer.xmpm.nsg13_lv_pmos[vdss])) * 1000
+let cascode_mv = (v(xrx.xbuffer.middle) - v(xrx.xbuffer.return) - abs(@n.xrx.xbuffer.xmpc.nsg13_lv_pmos[vdss])) * 1000
+let sink_mv = (v(xrx.ibn_buf) - @n.xrx.xbuffer.xms.nsg13_lv_nmos[vdss]) * 1000
+if cascode_mv lt buffer_return_mv
+  let buffer_return_mv = cascode_mv
+end
+if sink_mv lt buffer_return_mv
+  let buffer_return_mv = sink_mv
+end
+echo "offset_replica_mv = $&offset_replica_mv"
+echo "offset_return_mv = $&offset_return_mv"
+echo "la1_replica_mv = $&la1_replica_mv"
+echo "la1_return_mv = $&la1_return_mv"
+echo "la2_replica_mv = $&la2_replica_mv"
+echo "la2_return_mv = $&la2_return_mv"
+echo "la3_replica_mv = $&la3_replica_mv"
+echo "la3_return_mv = $&la3_return_mv"
+echo "buffer_replica_mv = $&buffer_replica_mv"
+echo "buffer_return_mv = $&buffer_return_mv"
+
+* BIAS OUTPUT MARGINS
+let chain_source_mv = (v(xrx.xbias.upperos) - v(xrx.ibn_os) - abs(@n.xrx.xbias.xmosq.nsg13_lv_pmos[vdss])) * 1000
+let tia_sink_mv = (v(xrx.ibp_tia) - v(xrx.xbias.tail) - @n.xrx.xbias.xmtiac.nsg13_lv_nmos[vdss]) * 1000
+let core_cascode_mv = (v(xrx.xbias.mirror) - v(xrx.xbias.foot2) - @n.xrx.xbias.xmgc2.nsg13_lv_nmos[vdss]) * 1000
+echo "chain_source_mv = $&chain_source_mv"
+echo "tia_sink_mv = $&tia_sink_mv"
+echo "core_cascode_mv = $&core_cascode_mv"
+
 * PAIR GM/ID
 let tia_gmid = @n.xrx.xtia.xm2a.nsg13_lv_nmos[gm] / @n.xrx.xtia.xm2a.nsg13_lv_nmos[ids]
 let offset_gmid = @n.xrx.xoffset.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xoffset.xm1a.nsg13_lv_nmos[ids]
@@ -36,6 +129,24 @@ echo "la1_gmid = $&la1_gmid"
 echo "la2_gmid = $&la2_gmid"
 echo "la3_gmid = $&la3_gmid"
 echo "buffer_gmid = $&buffer_gmid"
+
+* TAIL AND BIAS CURRENTS
+let offset_tail_ua = @n.xrx.xoffset.xmt.nsg13_lv_nmos[ids] * 1e6
+let la1_tail_ua = @n.xrx.xla1.xmt.nsg13_lv_nmos[ids] * 1e6
+let la2_tail_ua = @n.xrx.xla2.xmt.nsg13_lv_nmos[ids] * 1e6
+let la3_tail_ua = @n.xrx.xla3.xmt.nsg13_lv_nmos[ids] * 1e6
+let buffer_tail_ua = @n.xrx.xbuffer.xmt.nsg13_lv_nmos[ids] * 1e6
+let ibn_tia_ua = @n.xrx.xtia.xnc.xmd.nsg13_lv_nmos[ids] * 1e6
+let ibp_tia_ua = abs(@n.xrx.xtia.xmb.nsg13_lv_pmos[ids]) * 1e6
+let iref_dac_ua = @n.xrx.xdac.xmref.nsg13_lv_nmos[ids] * 1e6
+echo "offset_tail_ua = $&offset_tail_ua"
+echo "la1_tail_ua = $&la1_tail_ua"
+echo "la2_tail_ua = $&la2_tail_ua"
+echo "la3_tail_ua = $&la3_tail_ua"
+echo "buffer_tail_ua = $&buffer_tail_ua"
+echo "ibn_tia_ua = $&ibn_tia_ua"
+echo "ibp_tia_ua = $&ibp_tia_ua"
+echo "iref_dac_ua = $&iref_dac_ua"
 
 * COMMON MODES
 let tia_cm = (v(xrx.tiap) + v(xrx.tian)) / 2
