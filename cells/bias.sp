@@ -8,10 +8,10 @@ XMINVN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * K = 8 beta multiplier in weak inversion. M1 is a plain diode; the cascode on M2 takes the
 * supply swing of MIRROR, and the PMOS cascodes hold the mirror ratio, so the current does not
 * follow VDD.
-XMG1 BASE BASE VSS VSS sg13_lv_nmos w=40u l=1u ng=8  ; 39 uA typ, 25 uA at slow_cold
+XMG1 BASE BASE VSS VSS sg13_lv_nmos w=40u l=1u ng=8  ; 38 uA typ, 24 uA at slow_cold
 XMG2 FOOT2 BASE DEGEN VSS sg13_lv_nmos w=320u l=1u ng=64
 XRG DEGEN VSS VSS rppd w=2u l=15u
-XMGC2 MIRROR SHIELD FOOT2 VSS sg13_lv_nmos w=32u l=2u ng=4  ; 2 um for its gain, 70 mV above V_DS,sat at slow_hot
+XMGC2 MIRROR SHIELD FOOT2 VSS sg13_lv_nmos w=32u l=2u ng=4  ; 2 um for its gain, 43 mV above V_DS,sat at slow_hot
 XMGP1 UPPER1 MIRROR VDD VDD sg13_lv_pmos w=40u l=1u ng=4
 XMGQ1 BASE ROOF UPPER1 VDD sg13_lv_pmos w=40u l=0.5u ng=4  ; cascodes at 1 uA/um, as on every output
 XMGP2 UPPER2 MIRROR VDD VDD sg13_lv_pmos w=40u l=1u ng=4
@@ -23,7 +23,7 @@ XMGQ2 MIRROR ROOF UPPER2 VDD sg13_lv_pmos w=40u l=0.5u ng=4
 XMGPS UPPERS MIRROR VDD VDD sg13_lv_pmos w=20u l=1u ng=2
 XMGQS SHIELD ROOF UPPERS VDD sg13_lv_pmos w=20u l=0.5u ng=2
 XMSA SHIELD ENB VDD VDD sg13_lv_pmos w=0.15u l=10u  ; under 1 uA
-XRGS SHIELD SHIFTED VSS rppd w=0.5u l=20u
+XRGS SHIELD SHIFTED VSS rppd w=0.5u l=16u
 XMGS SHIFTED SHIFTED VSS VSS sg13_lv_nmos w=2.5u l=0.5u
 * ROOF follows MIRROR one V_GS down, so the PMOS mains keep 0.2 to 0.34 V across them at any
 * current and the cascodes never starve the core on its way up.
@@ -60,16 +60,18 @@ XMOFFC CASCODE ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMOFFB BOOST ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * TIA OUTPUTS
-XMTN UPPERN MIRROR VDD VDD sg13_lv_pmos w=40u l=1u ng=8  ; 40 uA typ
+XMTN UPPERN MIRROR VDD VDD sg13_lv_pmos w=32.8u l=1u ng=8  ; 40 uA typ, 80 % PTAT/R
+XMTNF UPPERN FLAT VDD VDD sg13_lv_pmos w=8.8u l=1u ng=2
 XMTNQ IBN_TIA ROOF UPPERN VDD sg13_lv_pmos w=40u l=0.5u ng=4
-XMPS UPPERP MIRROR VDD VDD sg13_lv_pmos w=10.4u l=1u ng=2  ; 10 uA into the 4:1 sink
+XMPS UPPERP MIRROR VDD VDD sg13_lv_pmos w=8.3u l=1u ng=2  ; 10 uA into the 4:1 sink, 80 % PTAT/R
+XMPSF UPPERP FLAT VDD VDD sg13_lv_pmos w=2.2u l=1u
 XMPSQ SINK ROOF UPPERP VDD sg13_lv_pmos w=10u l=0.5u ng=2
 XMRC SINK CASCODE SHIFT VSS sg13_lv_nmos w=10u l=1u ng=2
 XMREF SHIFT SINK VSS VSS sg13_lv_nmos w=10u l=1u ng=2
 XMTIAC IBP_TIA BOOST TAIL VSS sg13_lv_nmos w=40u l=1u ng=8
 XMTIAP TAIL SINK VSS VSS sg13_lv_nmos w=40u l=1u ng=8
 XMPC CASCODE MIRROR VDD VDD sg13_lv_pmos w=5u l=0.5u
-XRC CASCODE CASCODED VSS rppd w=0.5u l=64u
+XRC CASCODE CASCODED VSS rppd w=0.5u l=40u
 XMVC CASCODED CASCODED VSS VSS sg13_lv_nmos w=5u l=1u
 * The TIA's diode on IBP_TIA follows VDD, so a plain cascode let the sink move 1 % over the
 * supply. This amplifier holds TAIL at the reference's SHIFT.
@@ -86,26 +88,26 @@ XMDP UPPERD MIRROR VDD VDD sg13_lv_pmos w=0.6u l=1u
 XMDR IREF_DAC ROOF UPPERD VDD sg13_lv_pmos w=3.2u l=0.5u  ; 3.1 uA typ
 
 * CHAIN OUTPUTS
-* Each pin takes 21 % PTAT/R and 79 % V_GS/R, 42 uA typ, the mix that holds the chain gain over
+* Each pin takes 22 % PTAT/R and 78 % V_GS/R, 42 uA typ, the mix that holds the chain gain over
 * process and temperature with the tail loops of the stages. EN low pulls the tail gates down.
-XMOS UPPEROS MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
-XMOSF UPPEROS FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMOS UPPEROS MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMOSF UPPEROS FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
 XMOSQ IBN_OS ROOF UPPEROS VDD sg13_lv_pmos w=40u l=0.5u ng=4
 XMOSOFF IBN_OS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMLA1 UPPERLA1 MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
-XMLA1F UPPERLA1 FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMLA1 UPPERLA1 MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMLA1F UPPERLA1 FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
 XMLA1Q IBN_LA1 ROOF UPPERLA1 VDD sg13_lv_pmos w=40u l=0.5u ng=4
 XMLA1OFF IBN_LA1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMLA2 UPPERLA2 MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
-XMLA2F UPPERLA2 FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMLA2 UPPERLA2 MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMLA2F UPPERLA2 FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
 XMLA2Q IBN_LA2 ROOF UPPERLA2 VDD sg13_lv_pmos w=40u l=0.5u ng=4
 XMLA2OFF IBN_LA2 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMLA3 UPPERLA3 MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
-XMLA3F UPPERLA3 FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMLA3 UPPERLA3 MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMLA3F UPPERLA3 FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
 XMLA3Q IBN_LA3 ROOF UPPERLA3 VDD sg13_lv_pmos w=40u l=0.5u ng=4
 XMLA3OFF IBN_LA3 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMBUF UPPERBUF MIRROR VDD VDD sg13_lv_pmos w=9.2u l=1u ng=2
-XMBUFF UPPERBUF FLAT VDD VDD sg13_lv_pmos w=36.8u l=1u ng=8
+XMBUF UPPERBUF MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMBUFF UPPERBUF FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
 XMBUFQ IBN_BUF ROOF UPPERBUF VDD sg13_lv_pmos w=40u l=0.5u ng=4
 XMBUFOFF IBN_BUF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends
