@@ -24,9 +24,9 @@ echo "negcap_tail_mv = $&negcap_tail_mv"
 echo "tia_load_mv = $&tia_load_mv"
 
 * TAIL REGULATION MARGINS
-* The replica of each stage (replica tail and pair) and its return path (PMOS mirror, its
-* cascode and the sink on the tail gate) must stay saturated, so the lower margin of each
-* group is listed.
+* The replica of each stage (replica tail and pair) and its return mirror (PMOS mirror and its
+* cascode) must stay saturated, so the lower margin of each group is listed. The sink on the tail
+* gate is left out: its drain sits at about its own gate voltage, as its diode's does.
 let offset_replica_mv = (v(xrx.xoffset.replica) - @n.xrx.xoffset.xmrt.nsg13_lv_nmos[vdss]) * 1000
 let pair_mv = (v(xrx.xoffset.rdrain) - v(xrx.xoffset.replica) - @n.xrx.xoffset.xmra.nsg13_lv_nmos[vdss]) * 1000
 if pair_mv lt offset_replica_mv
@@ -34,12 +34,8 @@ if pair_mv lt offset_replica_mv
 end
 let offset_return_mv = (v(vdd) - v(xrx.xoffset.middle) - abs(@n.xrx.xoffset.xmpm.nsg13_lv_pmos[vdss])) * 1000
 let cascode_mv = (v(xrx.xoffset.middle) - v(xrx.xoffset.return) - abs(@n.xrx.xoffset.xmpc.nsg13_lv_pmos[vdss])) * 1000
-let sink_mv = (v(xrx.ibn_os) - @n.xrx.xoffset.xms.nsg13_lv_nmos[vdss]) * 1000
 if cascode_mv lt offset_return_mv
   let offset_return_mv = cascode_mv
-end
-if sink_mv lt offset_return_mv
-  let offset_return_mv = sink_mv
 end
 let la1_replica_mv = (v(xrx.xla1.replica) - @n.xrx.xla1.xmrt.nsg13_lv_nmos[vdss]) * 1000
 let pair_mv = (v(xrx.xla1.rdrain) - v(xrx.xla1.replica) - @n.xrx.xla1.xmra.nsg13_lv_nmos[vdss]) * 1000
@@ -48,12 +44,8 @@ if pair_mv lt la1_replica_mv
 end
 let la1_return_mv = (v(vdd) - v(xrx.xla1.middle) - abs(@n.xrx.xla1.xmpm.nsg13_lv_pmos[vdss])) * 1000
 let cascode_mv = (v(xrx.xla1.middle) - v(xrx.xla1.return) - abs(@n.xrx.xla1.xmpc.nsg13_lv_pmos[vdss])) * 1000
-let sink_mv = (v(xrx.ibn_la1) - @n.xrx.xla1.xms.nsg13_lv_nmos[vdss]) * 1000
 if cascode_mv lt la1_return_mv
   let la1_return_mv = cascode_mv
-end
-if sink_mv lt la1_return_mv
-  let la1_return_mv = sink_mv
 end
 let la2_replica_mv = (v(xrx.xla2.replica) - @n.xrx.xla2.xmrt.nsg13_lv_nmos[vdss]) * 1000
 let pair_mv = (v(xrx.xla2.rdrain) - v(xrx.xla2.replica) - @n.xrx.xla2.xmra.nsg13_lv_nmos[vdss]) * 1000
@@ -62,12 +54,8 @@ if pair_mv lt la2_replica_mv
 end
 let la2_return_mv = (v(vdd) - v(xrx.xla2.middle) - abs(@n.xrx.xla2.xmpm.nsg13_lv_pmos[vdss])) * 1000
 let cascode_mv = (v(xrx.xla2.middle) - v(xrx.xla2.return) - abs(@n.xrx.xla2.xmpc.nsg13_lv_pmos[vdss])) * 1000
-let sink_mv = (v(xrx.ibn_la2) - @n.xrx.xla2.xms.nsg13_lv_nmos[vdss]) * 1000
 if cascode_mv lt la2_return_mv
   let la2_return_mv = cascode_mv
-end
-if sink_mv lt la2_return_mv
-  let la2_return_mv = sink_mv
 end
 let la3_replica_mv = (v(xrx.xla3.replica) - @n.xrx.xla3.xmrt.nsg13_lv_nmos[vdss]) * 1000
 let pair_mv = (v(xrx.xla3.rdrain) - v(xrx.xla3.replica) - @n.xrx.xla3.xmra.nsg13_lv_nmos[vdss]) * 1000
@@ -76,12 +64,8 @@ if pair_mv lt la3_replica_mv
 end
 let la3_return_mv = (v(vdd) - v(xrx.xla3.middle) - abs(@n.xrx.xla3.xmpm.nsg13_lv_pmos[vdss])) * 1000
 let cascode_mv = (v(xrx.xla3.middle) - v(xrx.xla3.return) - abs(@n.xrx.xla3.xmpc.nsg13_lv_pmos[vdss])) * 1000
-let sink_mv = (v(xrx.ibn_la3) - @n.xrx.xla3.xms.nsg13_lv_nmos[vdss]) * 1000
 if cascode_mv lt la3_return_mv
   let la3_return_mv = cascode_mv
-end
-if sink_mv lt la3_return_mv
-  let la3_return_mv = sink_mv
 end
 let buffer_replica_mv = (v(xrx.xbuffer.replica) - @n.xrx.xbuffer.xmrt.nsg13_lv_nmos[vdss]) * 1000
 let pair_mv = (v(xrx.xbuffer.rdrain) - v(xrx.xbuffer.replica) - @n.xrx.xbuffer.xmra.nsg13_lv_nmos[vdss]) * 1000
@@ -90,12 +74,8 @@ if pair_mv lt buffer_replica_mv
 end
 let buffer_return_mv = (v(vdd) - v(xrx.xbuffer.middle) - abs(@n.xrx.xbuffer.xmpm.nsg13_lv_pmos[vdss])) * 1000
 let cascode_mv = (v(xrx.xbuffer.middle) - v(xrx.xbuffer.return) - abs(@n.xrx.xbuffer.xmpc.nsg13_lv_pmos[vdss])) * 1000
-let sink_mv = (v(xrx.ibn_buf) - @n.xrx.xbuffer.xms.nsg13_lv_nmos[vdss]) * 1000
 if cascode_mv lt buffer_return_mv
   let buffer_return_mv = cascode_mv
-end
-if sink_mv lt buffer_return_mv
-  let buffer_return_mv = sink_mv
 end
 echo "offset_replica_mv = $&offset_replica_mv"
 echo "offset_return_mv = $&offset_return_mv"
