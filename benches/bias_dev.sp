@@ -1,6 +1,6 @@
 Bias alone under a slow supply ramp, loaded by diodes of the blocks' size
-* Each IBN output is loaded by an NMOS diode of the size the blocks use and IBP_TIA by a PMOS
-* diode. The whole receiver replaces these loads in the integrated start-up bench.
+* Each IBN output is loaded by an NMOS diode of the size of the stage's return sink XMS and
+* IBP_TIA by a PMOS diode. The whole receiver replaces these loads in the integrated start-up bench.
 .param tramp=20u
 Vsupply supply 0 pwl(0 0 {tramp} {vdd})
 Rsupply supply vdd 10
@@ -11,12 +11,12 @@ Xbias vdd 0 en ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac bias
 XDP ibp ibp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 Vtiameter ibn_tia tiadiode 0
 XDTIA tiadiode tiadiode 0 0 sg13_lv_nmos w=4u l=0.5u
-XDOS ibn_os ibn_os 0 0 sg13_lv_nmos w=24u l=2u ng=2
+XDOS ibn_os ibn_os 0 0 sg13_lv_nmos w=90.3u l=4u ng=6
 Vmeter ibn_la1 meter 0
-XDLA1 meter meter 0 0 sg13_lv_nmos w=16u l=2u ng=2
-XDLA2 ibn_la2 ibn_la2 0 0 sg13_lv_nmos w=16u l=2u ng=2
-XDLA3 ibn_la3 ibn_la3 0 0 sg13_lv_nmos w=16u l=2u ng=2
-XDBUF ibn_buf ibn_buf 0 0 sg13_lv_nmos w=24u l=2u ng=2
+XDLA1 meter meter 0 0 sg13_lv_nmos w=58u l=4u ng=4
+XDLA2 ibn_la2 ibn_la2 0 0 sg13_lv_nmos w=57.9u l=4u ng=4
+XDLA3 ibn_la3 ibn_la3 0 0 sg13_lv_nmos w=57.9u l=4u ng=4
+XDBUF ibn_buf ibn_buf 0 0 sg13_lv_nmos w=90.8u l=4u ng=6
 Vdacmeter iref_dac dacdiode 0
 XDDAC dacdiode dacdiode 0 0 sg13_lv_nmos w=8u l=4u ng=8
 
