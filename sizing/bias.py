@@ -1,108 +1,187 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
 from sizing.gmid import CORNERS as CORNER_SETTINGS, table
 
 CORNERS = list(CORNER_SETTINGS)
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 
-I_REF = 40e-6
+I_CORE = 38e-6  # typ, from the receiver's operating point
 K = 8
 L_UM = 1.0
 CORE_NMOS_W_UM = 40.0
 CORE_PMOS_W_UM = 40.0
-RPPD_OHM_PER_SQ = 264.0  # typ, from a w=1u l=10u op at 25 C
+RPPD_OHM_PER_SQ = 260.0
+RPPD_HEAD_OHM_UM = 67.0
+
+# Every PMOS cascode runs at this density, so the mains under them share one V_SD
+CASCODE_UA_PER_UM = 1.0
+CASCODE_L_UM = 0.5
 
 I_FOLLOW = 5e-6
-I_FLAT = 8e-6
-I_DAC = 3.2e-6
-FLAT_SHARE = 0.72  # V_GS/R share of IREF_DAC that cancels the PTAT slope
-NETLIST_DQ_W_UM = 2.28
-NETLIST_DP_W_UM = 0.81
+I_FLAT = 7.2e-6
+I_DAC = 3.1e-6
+NETLIST_PIN_W_UM = (9.27, 37.08)
+NETLIST_RS_L_UM = 15.0
+NETLIST_DQ_W_UM = 2.55
+NETLIST_DP_W_UM = 0.6
 
 
-def at_density(device, corner, id_per_w):
+def at_density(device, corner, id_per_w, l_um=L_UM):
     data = table(device, corner)
-    pick = np.isclose(data["l_um"], L_UM)
+    pick = np.isclose(data["l_um"], l_um)
     column = {name: values[pick] for name, values in data.items()}
     order = np.argsort(column["id_per_w"])
     return {name: float(np.interp(id_per_w, column["id_per_w"][order], values[order]))
             for name, values in column.items()}
 
 
-def main():
-    density = I_REF / (CORE_NMOS_W_UM * 1e-6)
+def rppd_length_um(ohms, width_um):
+    return (ohms * width_um - RPPD_HEAD_OHM_UM) / RPPD_OHM_PER_SQ
+
+
+# CORE
+
+def core():
+    density = I_CORE / (CORE_NMOS_W_UM * 1e-6)
     print(f"M1 w={CORE_NMOS_W_UM:g}u l={L_UM:g}u, M2 w={K * CORE_NMOS_W_UM:g}u (K = {K})")
     for corner in CORNERS:
         m1 = at_density("nmos", corner, density)
         m2 = at_density("nmos", corner, density / K)
         delta = m1["vgs"] - m2["vgs"]
         print(f"  {corner:9s} M1 gm/ID {m1['gm_id']:4.1f} VGS {m1['vgs']:.3f} V  "
-              f"M2 gm/ID {m2['gm_id']:4.1f}  dVGS {delta * 1e3:5.1f} mV  R_S {delta / I_REF:6.0f} Ohm")
+              f"M2 gm/ID {m2['gm_id']:4.1f}  dVGS {delta * 1e3:5.1f} mV  R_S {delta / I_CORE:6.0f} Ohm")
 
-    # R_S follows the typical dVGS; the body effect of M2 adds about 10 %
+    # The tables have no body effect and no source drop, which lower dVGS by about 10 %
     m1 = at_density("nmos", "typ", density)
     m2 = at_density("nmos", "typ", density / K)
-    r_s = (m1["vgs"] - m2["vgs"]) / I_REF * 1.1
-    print(f"R_S {r_s:.0f} Ohm: rppd w=2u l={r_s / RPPD_OHM_PER_SQ * 2:.1f}u")
+    r_s = (m1["vgs"] - m2["vgs"]) / I_CORE * 0.9
+    print(f"R_S {r_s:.0f} Ohm: rppd w=2u l={rppd_length_um(r_s, 2.0):.1f}u "
+          f"(netlist l={NETLIST_RS_L_UM:g}u, which holds the core at 24 uA at slow_cold)")
 
-    # PMOS outputs must hold 40 uA down to 0.33 V across them at 1.08 V
-    pdensity = I_REF / (CORE_PMOS_W_UM * 1e-6)
-    print(f"PMOS outputs w={CORE_PMOS_W_UM:g}u l={L_UM:g}u")
+
+# CASCODES
+
+def cascodes():
+    # ROOF sits one NMOS V_GS below MIRROR, so every main keeps V_SG,main + V_GS,follower - V_SG,cascode
+    # across it at any core current; the headroom bench lists the margins that result
+    print(f"PMOS mains w={CORE_PMOS_W_UM:g}u l={L_UM:g}u, cascodes at "
+          f"{CASCODE_UA_PER_UM:g} uA/um, l={CASCODE_L_UM:g}u, ROOF follower w=10u l=0.5u at 5 uA")
     for corner in CORNERS:
-        p = at_density("pmos", corner, pdensity)
-        print(f"  {corner:9s} gm/ID {p['gm_id']:4.1f} VSG {p['vgs']:.3f} V VSD,sat {p['vdsat']:.3f} V "
-              f"(0.33 V available at 1.08 V)")
+        main = at_density("pmos", corner, I_CORE / (CORE_PMOS_W_UM * 1e-6))
+        cascode = at_density("pmos", corner, CASCODE_UA_PER_UM, CASCODE_L_UM)
+        print(f"  {corner:9s} main VSG {main['vgs']:.3f} V (VSD,sat {main['vdsat']:.3f} V), "
+              f"cascode VSG {cascode['vgs']:.3f} V (VSD,sat {cascode['vdsat']:.3f} V)")
 
-    # V_GS over R branch
+
+# V_GS OVER R AND DAC REFERENCE
+
+def flat_branch():
     follow = at_density("nmos", "typ", I_FOLLOW / 5e-6)
     r2 = follow["vgs"] / I_FLAT
     print(f"V_GS/R: XMA w=5u at {I_FOLLOW * 1e6:.0f} uA, VGS {follow['vgs']:.3f} V, "
-          f"R2 {r2 / 1e3:.1f} kOhm: rppd w=0.5u l={r2 * 0.5 / RPPD_OHM_PER_SQ:.0f}u")
-    flat_w = FLAT_SHARE * I_DAC / I_FLAT * 8.0
-    ptat_w = (1 - FLAT_SHARE) * I_DAC / I_REF * CORE_PMOS_W_UM
-    print(f"IREF_DAC {I_DAC * 1e6:.1f} uA: XMDQ w={flat_w:.2f}u from the 8 uA branch, "
-          f"XMDP w={ptat_w:.2f}u from the core")
-    print("The netlist takes R_S l=17.5u and R2 l=76u from the start-up and flatness runs, and")
-    print(f"XMDQ w={NETLIST_DQ_W_UM}u ({NETLIST_DQ_W_UM / flat_w:.2f}x) and XMDP w={NETLIST_DP_W_UM}u "
-          f"({NETLIST_DP_W_UM / ptat_w:.2f}x), so the DAC step sits mid-window over the corners")
+          f"R2 {r2 / 1e3:.1f} kOhm: rppd w=0.5u l={rppd_length_um(r2, 0.5):.0f}u "
+          f"(netlist l=76u, where the follower's source drop adds to VGS)")
 
-    # Cascoded copy of the core for the chain, and the cascoded sink for IBP_TIA
-    print(f"Chain core XMG1 w={CORE_NMOS_W_UM:g}u, XMG2 w={K * CORE_NMOS_W_UM:g}u, l={L_UM:g}u, "
-          f"XRG as R_S, cascodes XMGC1 w=5u and XMGC2 w=40u at l=0.5u")
-    print(f"IBP_TIA sink XMTIAP and XMTIAC w={CORE_NMOS_W_UM:g}u l={L_UM:g}u, 4:1 on XMREF w=10u "
-          f"carrying a 10 uA copy (XMPS w=10u)")
-    chain_mix()
+    # 20 % PTAT/R cancels the falling V_GS/R over -40 to 105 C (see the laws below)
+    share = 0.2
+    flat_w = (1 - share) * I_DAC / I_FLAT * 8.0
+    ptat_w = share * I_DAC / I_CORE * CORE_PMOS_W_UM
+    print(f"IREF_DAC {I_DAC * 1e6:.1f} uA, {share * 100:.0f} % PTAT/R: XMDQ w={flat_w:.2f}u on FLAT, "
+          f"XMDP w={ptat_w:.2f}u on MIRROR")
+    print(f"The netlist takes XMDQ w={NETLIST_DQ_W_UM}u and XMDP w={NETLIST_DP_W_UM}u, since devices "
+          f"under 3 um carry about 8 % more current a um than the 10 um fingers of the references")
 
 
-# CHAIN TAILS
-# Currents relative to typ at slow_hot, slow_cold and fast_cold, from .op runs of the whole
-# receiver. NEED is the tail current that holds the chain at one gain, found with ideal sources
-# on the IB pins. The pairs sit at gm/ID 10 to 16, so the need lies between PTAT/R and 1/R.
-# The chain gets its own cascoded core, so IBN_TIA, IBP_TIA and IREF_DAC keep the first core
-# and the DAC step stays as it was.
-CASCODED_PTAT = np.array([1.150, 0.675, 0.907])
-VGS_OVER_R = np.array([0.895, 1.106, 1.091])
-FIRST_CORE = np.array([1.070, 0.635, 0.955])
-NEED = np.array([1.094, 0.768, 0.948])
-I_CHAIN_CORE = 36.7e-6
-I_FLAT_TYP = 7.26e-6
-I_TAIL_PIN = 39.3e-6
+# TIA OUTPUTS
+# The TIA takes 20 % V_GS/R. On the PTAT core alone its current at slow_hot was 12 % above the old
+# bias, whose core was low there because it followed the supply, and its load margin fell to 39 mV.
+I_TIA = 40e-6
+I_SINK_REFERENCE = 10e-6
+TIA_FLAT_SHARE = 0.2
 
 
-def chain_mix():
-    # The first core loses 17 % at slow_cold by DIBL, so it does not enter the mix
-    shares = np.linspace(0, 1, 101)
-    error = [np.ptp(np.r_[0, np.log(q * CASCODED_PTAT + (1 - q) * VGS_OVER_R) - np.log(NEED)])
-             for q in shares]
-    ptat_share = float(shares[int(np.argmin(error))])
-    flat_share = 1 - ptat_share
-    mixed = ptat_share * CASCODED_PTAT + flat_share * VGS_OVER_R
-    print(f"Chain tails: {ptat_share * 100:.0f} % cascoded PTAT/R, {flat_share * 100:.0f} % V_GS/R")
-    for corner, have, need, first in zip(CORNERS[1:], mixed, NEED, FIRST_CORE):
-        print(f"  {corner:9s} current {have:.3f} of typ, need {need:.3f}, "
-              f"about {35 * np.log(have / need):+.2f} dB on the chain (first core alone {first:.3f})")
-    mirror_w = ptat_share * I_TAIL_PIN / I_CHAIN_CORE * 40
-    flat_w = flat_share * I_TAIL_PIN / I_FLAT_TYP * 8
-    print(f"  per pin: PMOS w={mirror_w:.1f}u on MIRROR, w={flat_w:.1f}u on FLAT, l=1u")
+def tia_outputs():
+    for name, current in (("IBN_TIA", I_TIA), ("IBP_TIA reference", I_SINK_REFERENCE)):
+        ptat_w = (1 - TIA_FLAT_SHARE) * current / I_CORE * CORE_PMOS_W_UM
+        flat_w = TIA_FLAT_SHARE * current / I_FLAT * 8.0
+        print(f"{name}: {current * 1e6:.0f} uA typ, w={ptat_w:.1f}u on MIRROR and w={flat_w:.1f}u on FLAT")
+    print("IBP_TIA sink 4:1 on the reference, its tail held at the reference's V_DS by a 2 uA amplifier")
+
+
+# CHAIN PINS
+# Pin current that holds the chain at 81.75 dBOhm, from chain_ac with the pin devices scaled, and
+# the laws of the PTAT core and of the V_GS/R branch, each the geometric mean of 1.08 and 1.32 V,
+# relative to typ at 25 C. Points: typ at -40, 25 and 105 C, then slow and fast at -40 and 105 C.
+# The stage loops return their replica through a 4 um sink against a 1 um diode, which makes the
+# pin need flatter in temperature and steeper in process than the tail need.
+POINTS = ["typ -40", "typ 25", "typ 105", "slow -40", "slow 105", "fast -40", "fast 105"]
+NEED = np.array([1.062, 1.000, 1.023, 1.051, 0.967, 1.058, 1.079])
+PTAT = np.array([0.748, 1.000, 1.366, 0.645, 1.189, 0.869, 1.581])
+FLAT = np.array([1.092, 1.000, 0.895, 1.113, 0.918, 1.076, 0.881])
+NEED_TYP_A = 41.6e-6
+DB_PER_NEPER = 35.0  # chain gain against the log of the pin current
+
+
+def chain_pins():
+    best = None
+    for share in np.linspace(0, 1, 201):
+        error = np.log((share * PTAT + (1 - share) * FLAT) / NEED)
+        centre = -(error.max() + error.min()) / 2
+        spread = np.abs(error + centre).max()
+        if best is None or spread < best[0]:
+            best = (spread, share, centre, error + centre)
+    spread, share, centre, error = best
+    pin = NEED_TYP_A * np.exp(centre)
+    print(f"Chain pins: {share * 100:.0f} % PTAT/R, {(1 - share) * 100:.0f} % V_GS/R, "
+          f"{pin * 1e6:.1f} uA typ, within {spread * 100:.1f} % of the need")
+    for point, miss in zip(POINTS, error):
+        print(f"  {point:9s} {miss * 100:+5.1f} %, about {DB_PER_NEPER * miss:+.2f} dB on the chain")
+    ptat_w = share * pin / I_CORE * CORE_PMOS_W_UM
+    flat_w = (1 - share) * pin / I_FLAT * 8.0
+    print(f"  per pin: w={ptat_w:.1f}u on MIRROR, w={flat_w:.1f}u on FLAT, l=1u, "
+          f"cascode w={pin * 1e6 / CASCODE_UA_PER_UM:.0f}u l={CASCODE_L_UM:g}u")
+    print(f"  The netlist takes w={NETLIST_PIN_W_UM[0]}u and w={NETLIST_PIN_W_UM[1]}u, which centres "
+          f"chain_ac in 80.5 to 83.0 dBOhm over the corners and the range")
+
+
+# TAIL LOOPS
+# Each stage's replica carries 20 uA. Its pair devices are 2.2 times wider a uA than the pair,
+# which offsets their lower V_DS (the replica drain sits a PMOS V_SG below VDD, the pair's drain
+# I*R/2 below it), so the replica tail sits about 20 mV under the tail's own V_DS.
+STAGES = [("offset_stage", 2e-3), ("la1", 2e-3), ("la_stage", 1e-3), ("buffer", 2e-3)]
+I_REPLICA = 20e-6
+REPLICA_WIDENING = 2.2
+
+
+def pair_side(cell):
+    widths = []
+    for line in (CELLS / f"{cell}.sp").read_text().splitlines():
+        match = re.match(r"XM1\w* \S+ INP TAIL VSS sg13_lv_nmos w=([0-9.]+)u l=([0-9.]+)u", line)
+        if match:
+            widths.append(float(match.group(1)))
+            length = match.group(2)
+    return sum(widths), length
+
+
+def tail_loops():
+    for cell, tail in STAGES:
+        side_um, length = pair_side(cell)
+        replica_um = REPLICA_WIDENING * side_um * I_REPLICA / tail
+        print(f"{cell:12s} tail {tail * 1e3:.0f} mA, pair {side_um:g} um a side at L={length}u: "
+              f"replica w={replica_um:.2f}u a side, replica tail 1/{tail / I_REPLICA:.0f} of XMT")
+
+
+def main():
+    core()
+    cascodes()
+    flat_branch()
+    tia_outputs()
+    chain_pins()
+    tail_loops()
+
 
 if __name__ == "__main__":
     main()
