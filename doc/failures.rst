@@ -56,6 +56,19 @@ Buffer tail on the LA3 common mode
    A buffer pair at L = 0.13 um left its tail 9 to 40 mV of margin at slow_hot. L = 0.15 um, for a
    lower V_GS, gave 65 mV (chain_dev at slow_hot).
 
+Tail loop with a cascode gate on the replica's source
+   The first replica loop took the cascode gate of its PMOS return mirror from the replica's
+   source. That node follows the input common mode, which in the offset stage is the TIA's and moves
+   only 0.09 V over the supply, so the mirror's V_SD moved 0.13 V and the offset stage's ratio fell
+   1.1 % from 1.08 to 1.32 V (one-off operating-point listing at typ, -40 C). A follower one V_GS
+   below the replica's drain now sets the cascode gate, and every stage stays within 0.6 %.
+
+Tail loop latched during the supply ramp
+   At slow_cold the startup bench drew 29.6 mA after the ramp, with the tail gates at VDD. While
+   the replica was still off, the follower node of the return cascode charged high, the cascode
+   stayed off once the bias came up, and the loop drove the tail gate to the rail. The follower's
+   bias now comes from the tail gate itself, so a high tail gate pulls that node down again.
+
 Bias, DAC and comparator
 ------------------------
 
@@ -98,6 +111,42 @@ Comparator too slow for a 20 MHz bench
    With a 1u/1u tail, resolving 1 mV took 28 ns at slow_hot, longer than the evaluation phase of the
    20 MHz offset bench. A 2u tail resolves in 15 ns.
 
+Core that sat at a third operating point
+   With M1 cascoded and the PMOS cascode gate fed from a copy of the core current, the operating
+   point found 11 to 25 uA instead of 33 uA at typ, with M1's cascode in triode, the PMOS mains at
+   7 mV and the start-up kick half on (one-off listing of the bias over the corners and the range).
+   M1 is now a plain diode, the PMOS cascode gate follows MIRROR through an NMOS follower, and the
+   kick lifts BASE and SHIELD from the supply instead of bridging MIRROR to BASE.
+
+Device fingers that did not match
+   M1 drawn as one 40 um finger against M2's 5 um fingers gave 11 uA instead of 32 uA in the core
+   (same listing at typ). Matched devices of the bias now share one finger width.
+
+Cascode gate fed from the supply
+   SHIELD fed through an rppd from VDD moved 86 mV over the supply and took M2's V_DS with it, so
+   the core moved 5 % from 1.08 to 1.32 V (same listing). A PMOS follower from BASE cut that to 0.7 %
+   but left M2 in triode at fast_cold and 105 C, since both its terms fall with temperature. SHIELD
+   is again V_GS plus a PTAT drop from the core, with a small supply-fed share and the kick to keep
+   it off zero.
+
+Constant-gm core for the process trend
+   A beta multiplier in moderate inversion (K = 2, L = 0.5 um) was tried to give the chain more
+   process spread than PTAT/R. Its small I*R made it move 1 to 1.7 % over the supply, and its law
+   followed the V_DS of M1 and M2 more than R (same listing). It was reverted.
+
+IBP_TIA sink behind a plain cascode
+   The TIA's diode on IBP_TIA sits a PMOS V_SG below VDD, so the sink's drain follows the supply,
+   and its cascode alone let IBP_TIA move 1.2 % (1.7 % at slow_hot) from 1.08 to 1.32 V. A gain
+   stage that drives both the reference and the output cascode moved the reference instead. A
+   small amplifier now holds the output's tail at the reference's V_DS, with the reference cascode
+   on its own bias, and IBP_TIA moves under 1 %.
+
+TIA bias too high at the hot corners
+   With the TIA on the cascoded PTAT core alone, IBP_TIA at slow_hot was 12 % above the old core's,
+   which was low there because it followed the supply. The TIA's load margin fell from 59 to 39 mV
+   (headroom at slow_hot) and tia_ac gave 1.843 GHz against 1.876 GHz. The TIA outputs now take 20 %
+   V_GS/R, which brings the load margin back to 53 mV.
+
 Whole receiver
 --------------
 
@@ -133,3 +182,13 @@ Chain gain follows the supply
    tail's V_DS by a replica of the pair cut the supply term from 3.3 to 2.1 dB, but dropped
    fast_cold to 79.0 dBOhm, since the mirror error had been adding current at the fast corner. It
    was reverted, and the crossings stay open until the tail bias follows the process corner.
+
+Chain gain over process once the supply term was gone
+   With flat tails, the 78/22 mix of PTAT/R and V_GS/R left chain_ac 2.4 dB off at the slow and fast
+   corners in opposite directions (chain_ac with the chain pins scaled, nine process and temperature
+   points at 1.08 and 1.32 V): slow needs about 8 % less current and fast 8 % more, since R_F and the
+   loads follow the rppd corner and no mix of two 1/R currents follows it further. The stages' return
+   sink is now 4 um long against a 1 um diode. The long device is relatively stronger at slow and
+   weaker at fast, so for one pin current the tail falls at slow and rises at fast, which adds the
+   missing process trend. The pins then take 22 % PTAT/R and 78 % V_GS/R, and chain_ac gives 80.84
+   to 82.70 dBOhm over the four corners and every supply and temperature crossing.
