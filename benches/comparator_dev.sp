@@ -35,11 +35,16 @@ let clk_rel = v(clk)/v(vdd)
 let q_rel = v(q)/v(vdd)
 let qb_rel = v(qb)/v(vdd)
 meas tran tclkpos when clk_rel=0.5 rise=1 td=120n
-meas tran tqpos when q_rel=0.5 rise=1 td=120n
 meas tran tclkneg when clk_rel=0.5 rise=1 td=220n
+
+* RESOLVE TIMES
+* A comparator that misses a decision leaves its output still, and its resolve time reads 0.
+let tqpos = tclkpos
+let tqneg = tclkneg
+meas tran tqpos when q_rel=0.5 rise=1 td=120n
 meas tran tqneg when qb_rel=0.5 rise=1 td=220n
-let resolve_pos_ns = (tqpos - tclkpos)*1e9
-let resolve_neg_ns = (tqneg - tclkneg)*1e9
+let resolve_pos_ns = (tqpos - tclkpos)*1e9*q_ok_pos
+let resolve_neg_ns = (tqneg - tclkneg)*1e9*q_ok_neg
 meas tran tail_v find v(xdut.tail) at=128n
 
 * KICKBACK AT THE INPUT PINS
@@ -54,8 +59,10 @@ meas tran kick_rest find kick at=224.9n
 let kick_peak_mv = kick_max*1e3
 let kick_cm_mv = kick_cm_min*1e3
 let kick_settled_uv = kick_rest*1e6
+let decisions_ok = q_ok_pos * q_ok_neg
 echo "q_ok_pos = $&q_ok_pos"
 echo "q_ok_neg = $&q_ok_neg"
+echo "decisions_ok = $&decisions_ok"
 echo "resolve_pos_ns = $&resolve_pos_ns"
 echo "resolve_neg_ns = $&resolve_neg_ns"
 echo "tail_v = $&tail_v"
