@@ -1,7 +1,8 @@
-* Trim DAC settling after a 200 ns supply ramp, code 31, as the trim and link benches start
+* Trim DAC settling after EN rises on a live supply, code 31, as the trim and link benches start
 .param vcm=0.7
 vsupply vdd 0 pwl(0 0 200n {vdd})
-xbias vdd 0 vdd ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref bias
+venable en 0 pwl(0 0 250n 0 250.1n {vdd})
+xbias vdd 0 en ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref bias
 
 * TIA STAND-IN
 * The TIA inputs follow the supply ramp up to their common mode, behind about 300 Ohm.
@@ -31,12 +32,12 @@ save i(vinn) v(iref)
 tran 2n 10u
 let sunk_ua = -i(vinn) * 1e6
 meas tran final_ua find sunk_ua at=10u
-meas tran at_500n_ua find sunk_ua at=500n
-meas tran at_1u_ua find sunk_ua at=1u
-* Settled once within a quarter of a step, 0.1 uA, for good
+meas tran at_500n_ua find sunk_ua at=750n
+meas tran at_1u_ua find sunk_ua at=1250n
+* Settled once within a quarter of a step, 0.1 uA, for good, counted from EN
 let lower = final_ua - 0.1
 meas tran settle when sunk_ua=lower rise=last
-let settle_us = settle * 1e6
+let settle_us = settle * 1e6 - 0.25
 let error_500n_steps = (at_500n_ua - final_ua) / 0.4
 let error_1u_steps = (at_1u_ua - final_ua) / 0.4
 echo "final_ua = $&final_ua"

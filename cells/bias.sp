@@ -82,10 +82,11 @@ XMBD BDIODE BDIODE VSS VSS sg13_lv_nmos w=2u l=1u
 XMBM BOOST BDIODE VSS VSS sg13_lv_nmos w=2u l=1u
 
 * DAC REFERENCE
-* 80 % V_GS/R and 20 % PTAT/R, flat from -40 to 105 C
-XMDQ UPPERD FLAT VDD VDD sg13_lv_pmos w=2.55u l=1u
-XMDP UPPERD MIRROR VDD VDD sg13_lv_pmos w=0.6u l=1u
-XMDR IREF_DAC ROOF UPPERD VDD sg13_lv_pmos w=3.2u l=0.5u  ; 3.1 uA typ
+* 80 % V_GS/R and 20 % PTAT/R, flat from -40 to 105 C. The 16 uA charges the DAC's unit gates,
+* about 8 pF, within 0.6 us of EN rising.
+XMDQ UPPERD FLAT VDD VDD sg13_lv_pmos w=13.4u l=1u ng=5
+XMDP UPPERD MIRROR VDD VDD sg13_lv_pmos w=3.15u l=1u
+XMDR IREF_DAC ROOF UPPERD VDD sg13_lv_pmos w=16u l=0.5u ng=2  ; 16 uA typ
 
 * CHAIN OUTPUTS
 * Each pin takes 22 % PTAT/R and 78 % V_GS/R, 42 uA typ, the mix that holds the chain gain over

@@ -1,8 +1,8 @@
 .subckt la1 INP INN OUTP OUTN VDD VSS IB
 
 * LOADS
-XRP VDD OUTP VSS rppd w=6u l=4.08u  ; 188 Ohm, I*R/2 = 0.20 V at typ, 0.23 V at slow_hot; 24 um2 for matching
-XRN VDD OUTN VSS rppd w=6u l=4.08u
+XRP VDD OUTP VSS rppd w=6u l=4.36u  ; 188 Ohm, I*R/2 = 0.20 V at typ, 0.23 V at slow_hot; 24 um2 for matching
+XRN VDD OUTN VSS rppd w=6u l=4.36u
 
 * PAIR
 * Each side is four two-finger devices, the finger groups of the interdigitated layout.

@@ -1,8 +1,8 @@
 .subckt la_stage INP INN OUTP OUTN VDD VSS IB
 
 * LOADS
-XRP VDD OUTP VSS rppd w=4u l=5.47u  ; 372 Ohm, I*R/2 = 0.19 V at typ, gain 5.3 dB; 22 um2 for matching
-XRN VDD OUTN VSS rppd w=4u l=5.47u
+XRP VDD OUTP VSS rppd w=4u l=5.83u  ; 372 Ohm, I*R/2 = 0.19 V at typ, gain 5.3 dB; 22 um2 for matching
+XRN VDD OUTN VSS rppd w=4u l=5.83u
 
 * PAIR
 * Each side is two two-finger devices, the finger groups of the interdigitated layout.

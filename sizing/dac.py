@@ -3,18 +3,22 @@ import sys
 from sizing.gmid import CORNERS, lookup
 
 UNIT_A = 0.4e-6
-REFERENCE_UNITS = 8
 BITS = 6
+
+# The reference diode is 40 units on 16 uA of IREF_DAC. Its current charges the gates of every
+# unit after EN rises, so five times the old 3.2 uA lets the units grow four times in area and
+# still settle well inside the 1 us between EN and TRIM_EN.
+REFERENCE_UNITS = 40
 
 # Local mismatch of sg13_lv_nmos in the kit: threshold in mV um, and an absolute width spread
 AVT_MV_UM = 3.9
 DW_UM = 0.004
 
-# The units stay at 2.4 um2. Their gates load IREF_DAC, whose 3.2 uA charges them after power-up,
-# and the search starts 0.3 us after the supply ramp. Units of 1u by 20u (0.7 to 1.0 %) left the
-# DAC 27 steps short at 0.5 us (dac_settle at typ), and 0.45u by 12u 10 steps short at slow_hot.
-UNIT_W_UM = 0.3
-UNIT_L_UM = 8.0
+# 9.6 um2 units at the old W/L give about 1.25 % sigma, which keeps the 31 to 32 transition
+# within 1.5 steps at 3 sigma. On 3.2 uA of reference, units of 1u by 20u had left the DAC 27 steps
+# short 0.5 us after power-up (dac_settle at typ).
+UNIT_W_UM = 0.6
+UNIT_L_UM = 16.0
 SWITCH_L_UM = 0.13
 
 
