@@ -1,9 +1,9 @@
 .subckt negcap OUTP OUTN VSS IBN
 
 * TAIL MIRROR
-XMD IBN IBN VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8
-XMTP SP IBN VSS VSS sg13_lv_nmos w=128u l=0.5u ng=64    $ 8 units, 0.3 mA; gm/ID 13 for a low V_DS,sat
-XMTN SN IBN VSS VSS sg13_lv_nmos w=128u l=0.5u ng=64
+XMD IBN IBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
+XMTP SP IBN VSS VSS sg13_lv_nmos w=160u l=0.5u ng=80    $ 8 units, 0.3 mA; gm/ID 13 for a low V_DS,sat
+XMTN SN IBN VSS VSS sg13_lv_nmos w=160u l=0.5u ng=80
 
 * CROSS-COUPLED PAIR
 * Two two-finger devices a side, interdigitated in the layout
@@ -12,5 +12,5 @@ XMPB OUTP OUTN SP VSS sg13_lv_nmos w=10u l=0.2u ng=2
 XMNA OUTN OUTP SN VSS sg13_lv_nmos w=10u l=0.2u ng=2
 XMNB OUTN OUTP SN VSS sg13_lv_nmos w=10u l=0.2u ng=2
 
-XC1 SP SN cap_cmim w=10u l=10u                          $ 153 fF typ, 168 fF at cap wcs
+XC1 SP SN cap_cmim w=9.5u l=9.5u                        $ 138 fF typ, 152 fF at cap wcs
 .ends negcap

@@ -12,7 +12,7 @@ XM2A OUTN INN S VSS sg13_lv_nmos w=9u l=0.2u ng=2
 XM2B OUTN INN S VSS sg13_lv_nmos w=9u l=0.2u ng=2
 XM2C OUTN INN S VSS sg13_lv_nmos w=9u l=0.2u ng=2
 XM2D OUTN INN S VSS sg13_lv_nmos w=9u l=0.2u ng=2
-XRS S VSS VSS rppd w=5u l=3.0u                          $ about 160 ohm, lifts the CM for the offset stage
+XRS S VSS VSS rppd w=5u l=2.8u                          $ about 160 ohm, lifts the CM for the offset stage
 
 * FEEDBACK
 XRFP OUTP FBP VSS rppd w=1u l=6.4u                      $ 1.73 kohm at typ

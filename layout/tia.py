@@ -24,9 +24,9 @@ DEVICES = [
     ("source",   "XRS",       None,        "rppd", "5u",   "2.8u",  None),
     ("negcap",   "XNC.XMPA",  "XNC.XMNA",  "nmos", "10u",  "0.2u",  2),
     ("negcap",   "XNC.XMPB",  "XNC.XMNB",  "nmos", "10u",  "0.2u",  2),
-    ("tail",     "XNC.XMTP",  "XNC.XMTN",  "nmos", "128u", "0.5u",  64),
-    ("diode",    "XNC.XMD",   None,        "nmos", "16u",  "0.5u",  8),
-    ("cap",      "XNC.XC1",   None,        "cmim", "10u",  "10u",   None),
+    ("tail",     "XNC.XMTP",  "XNC.XMTN",  "nmos", "160u", "0.5u",  80),
+    ("diode",    "XNC.XMD",   None,        "nmos", "20u",  "0.5u",  10),
+    ("cap",      "XNC.XC1",   None,        "cmim", "9.5u", "9.5u",  None),
 ]
 
 PCELLS = Path("build/gds/pcells")
@@ -109,6 +109,8 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def square(cell, layer, x, y, size):
+    # The centre is snapped first, so that a via keeps its exact size wherever it lands
+    x, y = snap(x), snap(y)
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
