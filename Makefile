@@ -17,10 +17,10 @@ build/trim_sar.vvp: rtl/trim_sar.sv
 	iverilog -g2012 -o $@ $<
 
 benches/stimulus/link_prbs7.inc: build/python.stamp measure/prbs.py Makefile
-	$(PYTHON) -m measure.prbs --start-ns 2000 > $@
+	$(PYTHON) -m measure.prbs --start-ns 2100 > $@
 
 benches/stimulus/modes_prbs7.inc: build/python.stamp measure/prbs.py Makefile
-	$(PYTHON) -m measure.prbs --start-ns 2000 --bits 2250 --settle > $@
+	$(PYTHON) -m measure.prbs --start-ns 2100 --bits 2250 --settle > $@
 
 # MAIN JOB AND TESTS
 link: all

@@ -23,6 +23,15 @@ echo "buffer_tail_mv = $&buffer_tail_mv"
 echo "negcap_tail_mv = $&negcap_tail_mv"
 echo "tia_load_mv = $&tia_load_mv"
 
+* LEAST TAIL MARGIN
+let tail_margin_mv = offset_tail_mv
+foreach tail la1_tail_mv la2_tail_mv la3_tail_mv buffer_tail_mv negcap_tail_mv
+  if $tail lt tail_margin_mv
+    let tail_margin_mv = $tail
+  end
+end
+echo "tail_margin_mv = $&tail_margin_mv"
+
 * TAIL REGULATION MARGINS
 * The replica of each stage (replica tail and pair) and its return mirror (PMOS mirror and its
 * cascode) must stay saturated, so the lower margin of each group is listed. The sink on the tail

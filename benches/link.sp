@@ -7,28 +7,29 @@
 * The light sits at its average from the start. The supply ramps in 200 ns with EN low, and EN
 * rises at 250 ns with RST_N. TRIM_EN follows 1 us after EN, the wait that the restart time
 * allows. TRIM_CLK runs from 100 ns, so the logic sees clock edges while RST_N is low and leaves
-* the unknown state; the last of its 19 rising edges, at 1.9 us, ends the search.
+* the unknown state. The search starts at 1.4 us, and the last of the 20 rising edges, at 2.0 us,
+* ends it; the data follow from 2.1 us.
 vsupply vdd_source 0 pwl(0 0 200n {vdd})
 venable en_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd})
-vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 19)
+vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 20)
 
 .control
-* The step ceiling holds over the whole 2.1 us run. At typ a 100 ps ceiling gave a 210.4 mV eye
+* The step ceiling holds over the whole 2.2 us run. At typ a 100 ps ceiling gave a 210.4 mV eye
 * against 212.2 mV with 20 ps, in under a third of the time.
 save v(outp) v(outn) i(vsupply) v(vdd) v(trim_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100p 2105n
+tran 100p 2205n
 
 * TRIM RESULT
-meas tran supply find v(vdd) at=1990n
-meas tran done_level find v(trim_done) at=1990n
-meas tran bit5 find v(code5) at=1990n
-meas tran bit4 find v(code4) at=1990n
-meas tran bit3 find v(code3) at=1990n
-meas tran bit2 find v(code2) at=1990n
-meas tran bit1 find v(code1) at=1990n
-meas tran bit0 find v(code0) at=1990n
+meas tran supply find v(vdd) at=2090n
+meas tran done_level find v(trim_done) at=2090n
+meas tran bit5 find v(code5) at=2090n
+meas tran bit4 find v(code4) at=2090n
+meas tran bit3 find v(code3) at=2090n
+meas tran bit2 find v(code2) at=2090n
+meas tran bit1 find v(code1) at=2090n
+meas tran bit0 find v(code0) at=2090n
 let half = supply / 2
 let code = 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let trim_done = done_level gt half
@@ -37,7 +38,7 @@ echo "trim_done = $&trim_done"
 
 * POWER WHILE RECEIVING
 let power = -i(vsupply) * v(vdd)
-meas tran power_w avg power from=2000n to=2100n
+meas tran power_w avg power from=2100n to=2200n
 let power_mw = power_w * 1000
 echo "power_mw = $&power_mw"
 

@@ -4,33 +4,33 @@
 .include benches/stimulus/modes_prbs7.inc
 
 * SEQUENCE
-* The light sits at 10 uA from the start. EN and RST_N rise at 250 ns, and the first search
-* starts 1 us after EN and ends at 1.9 us. PRBS7 data at 20 uA pp runs from 2.0 to 2.9 us. TRIM_EN
-* is low over the clock edge at 2.1 us, so the logic sees it fall, and the second search runs
-* during the data from 2.2 to 2.8 us. At 2.9 us EN falls and the light goes dark, EN rises again
-* at 3.9 us in the dark, the light returns at 4.8 us, and a third search starts 1 us after EN.
-* TRIM_CLK runs from 100 ns to 5.6 us.
+* The light sits at 10 uA from the start. EN and RST_N rise at 250 ns, and the first search starts
+* at 1.4 us, after TRIM_EN 1 us after EN, and ends at 2.0 us. PRBS7 data at 20 uA pp run from 2.1
+* to 3.0 us. TRIM_EN is low over the clock edge at 2.2 us, so the logic sees it fall, and the
+* second search runs during the data from 2.4 to 3.0 us. At 3.0 us EN falls and the light goes
+* dark, EN rises again at 4.0 us in the dark, the light returns at 4.9 us, and a third TRIM_EN at
+* 5.05 us, between clock edges, starts a search from 5.2 us. TRIM_CLK runs from 100 ns to 5.8 us.
 vsupply vdd_source 0 pwl(0 0 200n {vdd})
-venable en_source 0 pwl(0 0 250n 0 250.1n {vdd} 2900n {vdd} 2900.1n 0 3900n 0 3900.1n {vdd})
+venable en_source 0 pwl(0 0 250n 0 250.1n {vdd} 3000n {vdd} 3000.1n 0 4000n 0 4000.1n {vdd})
 vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
-vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd} 2020n {vdd} 2020.1n 0 2150n 0 2150.1n {vdd}
-+ 2920n {vdd} 2920.1n 0 4900n 0 4900.1n {vdd})
-vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 56)
-idark inp 0 pwl(0 0 2900n 0 2901n -10u 4800n -10u 4801n 0)
+vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd} 2120n {vdd} 2120.1n 0 2250n 0 2250.1n {vdd}
++ 3020n {vdd} 3020.1n 0 5050n 0 5050.1n {vdd})
+vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 58)
+idark inp 0 pwl(0 0 3000n 0 3001n -10u 4900n -10u 4901n 0)
 
 .control
 save v(outp) v(outn) v(vdd) v(trim_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 5700n
+tran 1n 5900n
 
 * CODES AT THE END OF EACH SEARCH
-* The second search starts at the rising edge at 2.2 us, so the code just after it is its trial
+* The second search starts at the rising edge at 2.4 us, so the code just after it is its trial
 * of the top bit alone.
 let half = v(vdd) / 2
 let code = 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + (v(code0) gt half)
-meas tran code_light_powerup find code at=1990n
-meas tran code_second_start find code at=2250n
-meas tran code_during_data find code at=2890n
-meas tran code_dark_restart find code at=5690n
+meas tran code_light_powerup find code at=2090n
+meas tran code_second_start find code at=2450n
+meas tran code_during_data find code at=3090n
+meas tran code_dark_restart find code at=5890n
 let data_code_change = abs(code_during_data - code_light_powerup)
 let restart_code_change = abs(code_dark_restart - code_light_powerup)
 echo "code_light_powerup = $&code_light_powerup"

@@ -5,19 +5,19 @@
 * SUPPLY RAMP AND SEQUENCE
 * The supply ramps in 200 ns with EN low, and EN rises at 250 ns with RST_N. TRIM_EN follows
 * 1 us after EN, the wait that the restart time allows. TRIM_CLK runs from 100 ns, so the logic
-* sees clock edges while RST_N is low and leaves the unknown state; the last of its 19 rising
-* edges, at 1.9 us, ends the search.
+* sees clock edges while RST_N is low and leaves the unknown state. The logic samples TRIM_EN at
+* 1.3 us and starts at 1.4 us, and the last of the 20 rising edges, at 2.0 us, ends the search.
 vsupply vdd_source 0 pwl(0 0 200n {vdd})
 venable en_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd})
-vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 19)
+vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 20)
 .param light=10u
 ilight inp 0 pwl(0 0 1200n 0 1201n {light})
 
 .control
 save v(outp) v(outn) v(vdd) v(trim_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 2000n
+tran 1n 2100n
 
 * BEFORE TRIM, DARK AT CODE 0 AFTER THE RESTART
 let vdiff = v(outp) - v(outn)
@@ -26,19 +26,19 @@ let offset_before_mv = abs(before_v) * 1000
 echo "offset_before_mv = $&offset_before_mv"
 
 * AFTER THE SEARCH
-* The last comparator decision is at 1950 ns; the output has settled again by 1960 ns.
-meas tran after_v avg vdiff from=1960n to=1995n
+* The last comparator decision is at 2050 ns; the output has settled again by 2060 ns.
+meas tran after_v avg vdiff from=2060n to=2095n
 let offset_after_mv = abs(after_v) * 1000
 echo "offset_after_mv = $&offset_after_mv"
 
-meas tran supply find v(vdd) at=1990n
-meas tran done_level find v(trim_done) at=1990n
-meas tran bit5 find v(code5) at=1990n
-meas tran bit4 find v(code4) at=1990n
-meas tran bit3 find v(code3) at=1990n
-meas tran bit2 find v(code2) at=1990n
-meas tran bit1 find v(code1) at=1990n
-meas tran bit0 find v(code0) at=1990n
+meas tran supply find v(vdd) at=2090n
+meas tran done_level find v(trim_done) at=2090n
+meas tran bit5 find v(code5) at=2090n
+meas tran bit4 find v(code4) at=2090n
+meas tran bit3 find v(code3) at=2090n
+meas tran bit2 find v(code2) at=2090n
+meas tran bit1 find v(code1) at=2090n
+meas tran bit0 find v(code0) at=2090n
 let half = supply / 2
 let code = 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let trim_done = done_level gt half

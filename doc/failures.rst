@@ -355,7 +355,7 @@ Chain gain follows the supply
    while the diode's does not, and a longer L does not lower that slope. A mirror held at the
    tail's V_DS by a replica of the pair cut the supply term from 3.3 to 2.1 dB, but dropped
    fast_cold to 79.0 dBOhm, since the mirror error had been adding current at the fast corner. It
-   was reverted, and the crossings stay open until the tail bias follows the process corner.
+   was reverted, and the tail loops and the bias of the next entries removed the supply term.
 
 Chain gain over process once the supply term was gone
    With flat tails, the 78/22 mix of PTAT/R and V_GS/R left chain_ac 2.4 dB off at the slow and fast
@@ -366,3 +366,27 @@ Chain gain over process once the supply term was gone
    weaker at fast, so for one pin current the tail falls at slow and rises at fast, which adds the
    missing process trend. The pins then take 22 % PTAT/R and 78 % V_GS/R, and chain_ac gives 80.84
    to 82.70 dBOhm over the four corners and every supply and temperature crossing.
+
+A search start lost on a clock edge
+   In a mode-change run (modes at typ), a TRIM_EN edge that fell on a TRIM_CLK edge started no
+   search, and the code of the previous search stayed. The logic read TRIM_EN twice on that edge,
+   once for the start and once into the register that remembers it, and saw it low for one and
+   high for the other, so the start was never seen again. The logic now samples TRIM_EN into one
+   register and takes both from it, and the search starts one clock later (1.4 us in the trim and
+   link benches).
+
+DAC units larger than the reference could charge
+   Units of 1u by 20u cut the unit sigma to under 1 %, but the 3.2 uA of IREF_DAC charged their
+   18 pF of gate in 2.7 us (dac_settle), and the trim at slow_hot ended at codes 60 to 63. The
+   reference now runs 16 uA into a 40-unit diode, and 0.6u by 16u units (9.6 um2) settle within
+   0.65 us of EN at slow_hot. Over 30 samples the largest transition is 1.20 steps at 3 sigma
+   at slow_cold (dac_dc), against 1.55 steps in the worst sample with the old units.
+
+The gain spread leaves the DAC step no room for mismatch
+   With the chain inside 80.4 to 82.8 dBOhm over the range at 100 MHz, one DAC step is 5.0 to
+   5.8 mV at the output without mismatch (offset_dc), because the DC gain sits 0.4 dB above the
+   100 MHz gain. The 31 to 32 transition keeps a 3 sigma spread of a third of a step with the new
+   units, so the high end of the range reaches 6.5 mV and more. The gain curves over temperature,
+   about 1.2 dB higher at 25 C than at -40 or 105 C at typ, and the low end is held at 80 dBOhm by
+   fast and 105 C, so the window cannot be narrowed by a shift alone.
+

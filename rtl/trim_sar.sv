@@ -10,21 +10,27 @@ module trim_sar (
     output logic [5:0] TRIM_CODE
 );
 
+    logic       enable_sampled;
     logic       enable_last;
     logic       busy;
     logic [2:0] bit_index;
 
-    wire start = TRIM_EN && !enable_last;
+    // TRIM_EN is asynchronous to TRIM_CLK. It is sampled into one register first, so that an edge
+    // that coincides with a clock edge cannot be seen as high by one register and low by another
+    // and the start be lost. One stage resolves within the 100 ns clock period.
+    wire start = enable_sampled && !enable_last;
 
     always_ff @(posedge TRIM_CLK or negedge RST_N) begin
         if (!RST_N) begin
-            enable_last <= 1'b0;
-            busy        <= 1'b0;
-            bit_index   <= 3'd5;
-            TRIM_DONE   <= 1'b0;
-            TRIM_CODE   <= 6'd0;
+            enable_sampled <= 1'b0;
+            enable_last    <= 1'b0;
+            busy           <= 1'b0;
+            bit_index      <= 3'd5;
+            TRIM_DONE      <= 1'b0;
+            TRIM_CODE      <= 6'd0;
         end else begin
-            enable_last <= TRIM_EN;
+            enable_sampled <= TRIM_EN;
+            enable_last    <= enable_sampled;
 
             // START FROM THE MSB TRIAL
             if (start) begin
