@@ -39,13 +39,13 @@ SWITCH_FINGER_UM = 0.15
 # s is dac_dc's step_ua and n is offset_dc's input_offset_steps without mismatch, which stands for
 # the mean of its mismatch samples. Both move when the TIA or the chain changes: rerun dac_dc and
 # offset_dc at the four corners, enter the figures below and regenerate cells/dac.sp.
-MEASURED_PEDESTAL = 4
+MEASURED_PEDESTAL = 5
 MEASURED = {
     # corner: (step_ua, input_offset_steps)
-    "typ": (0.3982, -1.921),
-    "slow_hot": (0.3778, -0.534),
-    "slow_cold": (0.3929, -1.560),
-    "fast_cold": (0.4212, -3.513),
+    "typ": (0.3982, -0.912),
+    "slow_hot": (0.3778, 0.440),
+    "slow_cold": (0.3929, -0.545),
+    "fast_cold": (0.4212, -2.643),
 }
 
 
