@@ -36,12 +36,14 @@ signoff: all
 # Each block's shortest bench once at the crossings of the ranges, outside CI. The table in
 # doc/crossings_table.rst is written from this run.
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_rc_low,slow_mos_fast_rc_high,fast_mos_slow_rc_low,fast_mos_slow_rc_high
-CROSSING_BENCHES := tia_ac tia_loop chain_ac headroom offset_dc dac_dc comparator_dev startup
+CROSSING_BENCHES := tia_ac tia_loop chain_ac headroom dac_step offset_dc dac_dc comparator_dev startup
 
+# The table is written whether or not a row misses, and make then returns the run's status.
 crossings: all
 	signoff sim crossings/receiver.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
-	  --out build/crossings > build/crossings.log 2>&1 || { tail -20 build/crossings.log; exit 1; }
-	$(PYTHON) -m crossings.table build/crossings/spec/values.csv build/crossings.log > doc/crossings_table.rst
+	  --out build/crossings > build/crossings.log 2>&1; status=$$?; \
+	$(PYTHON) -m crossings.table build/crossings/spec/values.csv build/crossings.log > doc/crossings_table.rst \
+	  && exit $$status
 
 # SIZING
 tables:

@@ -7,6 +7,10 @@ ilight inp 0 dc 10u ac 1
 .control
 save v(outp) v(outn) v(xrx.tiap) v(xrx.tian) v(xrx.osp) v(xrx.osn) v(xrx.la1p) v(xrx.la1n) v(xrx.la2p) v(xrx.la2n) v(xrx.la3p) v(xrx.la3n)
 
+* The operating point with the extracted TIA failed at ss, -40 C and 1.32 V, where gmin and
+* source stepping both gave up. 1 TOhm from every node to ground lets it converge.
+option rshunt=1e12
+
 * CONVERSION GAIN
 ac dec 40 10meg 30g
 let zt = db(v(outp) - v(outn))

@@ -4,6 +4,14 @@
 .param code=31
 ilight inp 0 dc 10u
 
+* NEGCAP REPLICA
+* Devices inside the extracted TIA are renumbered, so the negcap tail's V_DS,sat is read from a
+* schematic copy of the cell held at the TIA's output and bias voltages by ideal sources.
+ereplica_p replica_outp 0 xrx.tiap 0 1
+ereplica_n replica_outn 0 xrx.tian 0 1
+ereplica_bias replica_ibn 0 xrx.ibn_tia 0 1
+xreplica replica_outp replica_outn 0 replica_ibn negcap
+
 .control
 op
 
@@ -13,15 +21,13 @@ let la1_tail_mv = (v(xrx.xla1.tail) - @n.xrx.xla1.xmt.nsg13_lv_nmos[vdss]) * 100
 let la2_tail_mv = (v(xrx.xla2.tail) - @n.xrx.xla2.xmt.nsg13_lv_nmos[vdss]) * 1000
 let la3_tail_mv = (v(xrx.xla3.tail) - @n.xrx.xla3.xmt.nsg13_lv_nmos[vdss]) * 1000
 let buffer_tail_mv = (v(xrx.xbuffer.tail) - @n.xrx.xbuffer.xmt.nsg13_lv_nmos[vdss]) * 1000
-let negcap_tail_mv = (v(xrx.xtia.xnc.sn) - @n.xrx.xtia.xnc.xmtn.nsg13_lv_nmos[vdss]) * 1000
-let tia_load_mv = (v(vdd) - v(xrx.tian) - abs(@n.xrx.xtia.xmlna.nsg13_lv_pmos[vdss])) * 1000
+let negcap_tail_mv = (v(xreplica.sn) - @n.xreplica.xmtn.nsg13_lv_nmos[vdss]) * 1000
 echo "offset_tail_mv = $&offset_tail_mv"
 echo "la1_tail_mv = $&la1_tail_mv"
 echo "la2_tail_mv = $&la2_tail_mv"
 echo "la3_tail_mv = $&la3_tail_mv"
 echo "buffer_tail_mv = $&buffer_tail_mv"
 echo "negcap_tail_mv = $&negcap_tail_mv"
-echo "tia_load_mv = $&tia_load_mv"
 
 * LEAST TAIL MARGIN
 let tail_margin_mv = offset_tail_mv
@@ -106,13 +112,11 @@ echo "tia_sink_mv = $&tia_sink_mv"
 echo "core_cascode_mv = $&core_cascode_mv"
 
 * PAIR GM/ID
-let tia_gmid = @n.xrx.xtia.xm2a.nsg13_lv_nmos[gm] / @n.xrx.xtia.xm2a.nsg13_lv_nmos[ids]
 let offset_gmid = @n.xrx.xoffset.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xoffset.xm1a.nsg13_lv_nmos[ids]
 let la1_gmid = @n.xrx.xla1.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xla1.xm1a.nsg13_lv_nmos[ids]
 let la2_gmid = @n.xrx.xla2.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xla2.xm1a.nsg13_lv_nmos[ids]
 let la3_gmid = @n.xrx.xla3.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xla3.xm1a.nsg13_lv_nmos[ids]
 let buffer_gmid = @n.xrx.xbuffer.xm1a.nsg13_lv_nmos[gm] / @n.xrx.xbuffer.xm1a.nsg13_lv_nmos[ids]
-echo "tia_gmid = $&tia_gmid"
 echo "offset_gmid = $&offset_gmid"
 echo "la1_gmid = $&la1_gmid"
 echo "la2_gmid = $&la2_gmid"
@@ -125,8 +129,8 @@ let la1_tail_ua = @n.xrx.xla1.xmt.nsg13_lv_nmos[ids] * 1e6
 let la2_tail_ua = @n.xrx.xla2.xmt.nsg13_lv_nmos[ids] * 1e6
 let la3_tail_ua = @n.xrx.xla3.xmt.nsg13_lv_nmos[ids] * 1e6
 let buffer_tail_ua = @n.xrx.xbuffer.xmt.nsg13_lv_nmos[ids] * 1e6
-let ibn_tia_ua = @n.xrx.xtia.xnc.xmd.nsg13_lv_nmos[ids] * 1e6
-let ibp_tia_ua = abs(@n.xrx.xtia.xmb.nsg13_lv_pmos[ids]) * 1e6
+let ibn_tia_ua = abs(@n.xrx.xbias.xmtnq.nsg13_lv_pmos[ids]) * 1e6
+let ibp_tia_ua = @n.xrx.xbias.xmtiac.nsg13_lv_nmos[ids] * 1e6
 let iref_dac_ua = @n.xrx.xdac.xmref.nsg13_lv_nmos[ids] * 1e6
 echo "offset_tail_ua = $&offset_tail_ua"
 echo "la1_tail_ua = $&la1_tail_ua"

@@ -19,7 +19,7 @@ vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 20)
 * The step ceiling holds over the whole 2.2 us run. At typ a 100 ps ceiling gave a 210.4 mV eye
 * against 212.2 mV with 20 ps, in under a third of the time.
 save v(outp) v(outn) i(vsupply) v(vdd) v(trim_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100p 2205n
+tran 100p 2205n 0 1n
 
 * TRIM RESULT
 meas tran supply find v(vdd) at=2090n

@@ -20,6 +20,9 @@ idark inp 0 pwl(0 0 3000n 0 3001n -10u 4900n -10u 4901n 0)
 
 .control
 save v(outp) v(outn) v(vdd) v(trim_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* The bench runs at reltol 2e-4, as the trim bench does.
+option reltol=2e-4
 tran 1n 5900n
 
 * CODES AT THE END OF EACH SEARCH
@@ -39,5 +42,17 @@ echo "code_during_data = $&code_during_data"
 echo "code_dark_restart = $&code_dark_restart"
 echo "data_code_change = $&data_code_change"
 echo "restart_code_change = $&restart_code_change"
+
+* OUTPUT OFFSET AFTER THE FIRST AND THE THIRD SEARCH
+* The third search is told from a held code by its second trial, 16 or 48, at 5.35 us.
+let vdiff = v(outp) - v(outn)
+meas tran first_v avg vdiff from=2060n to=2095n
+meas tran third_v avg vdiff from=5820n to=5895n
+let offset_first_mv = first_v * 1000
+let offset_third_mv = third_v * 1000
+meas tran code_third_trial find code at=5350n
+echo "offset_first_mv = $&offset_first_mv"
+echo "offset_third_mv = $&offset_third_mv"
+echo "code_third_trial = $&code_third_trial"
 .endc
 .end

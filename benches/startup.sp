@@ -33,9 +33,11 @@ save v(vdd) v(en) i(vsupply)
 + @n.xrx.xoffset.xmt.nsg13_lv_nmos[ids] @n.xrx.xla1.xmt.nsg13_lv_nmos[ids]
 + @n.xrx.xla2.xmt.nsg13_lv_nmos[ids] @n.xrx.xla3.xmt.nsg13_lv_nmos[ids]
 + @n.xrx.xbuffer.xmt.nsg13_lv_nmos[ids]
-+ @n.xrx.xtia.xnc.xmd.nsg13_lv_nmos[ids] @n.xrx.xtia.xmb.nsg13_lv_pmos[ids]
++ @n.xrx.xbias.xmtnq.nsg13_lv_pmos[ids] @n.xrx.xbias.xmtiac.nsg13_lv_nmos[ids]
 + @n.xrx.xdac.xmref.nsg13_lv_nmos[ids]
-tran 20n 29u
+* A 100 ns largest step, against 20 ns, gave the same reference current and restart times to
+* 0.1 ns at typ in about half the time.
+tran 20n 29u 0 100n
 
 * REFERENCE CURRENT 5 US AFTER THE RAMP
 meas tran core_a find @n.xrx.xbias.xmg1.nsg13_lv_nmos[ids] at=25u
@@ -65,8 +67,8 @@ let la1_tail = abs(@n.xrx.xla1.xmt.nsg13_lv_nmos[ids])
 let la2_tail = abs(@n.xrx.xla2.xmt.nsg13_lv_nmos[ids])
 let la3_tail = abs(@n.xrx.xla3.xmt.nsg13_lv_nmos[ids])
 let buffer_tail = abs(@n.xrx.xbuffer.xmt.nsg13_lv_nmos[ids])
-let negcap_bias = abs(@n.xrx.xtia.xnc.xmd.nsg13_lv_nmos[ids])
-let load_bias = abs(@n.xrx.xtia.xmb.nsg13_lv_pmos[ids])
+let negcap_bias = abs(@n.xrx.xbias.xmtnq.nsg13_lv_pmos[ids])
+let load_bias = abs(@n.xrx.xbias.xmtiac.nsg13_lv_nmos[ids])
 let dac_bias = abs(@n.xrx.xdac.xmref.nsg13_lv_nmos[ids])
 let restart_us = 0
 foreach name core shield roof flat

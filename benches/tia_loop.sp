@@ -19,6 +19,10 @@ xtia inp inn fbp fbn tiap tian vdd 0 ibp_tia ibn_tia tia
 
 .control
 save v(INP) v(INN) v(FBP) v(FBN) i(VPP) i(VPN)
+
+* The operating point with the extracted TIA converged only by the transient fallback at
+* slow_cold. 1 TOhm from every node to ground lets it converge directly.
+option rshunt=1e12
 op
 
 * DIFFERENTIAL MODE

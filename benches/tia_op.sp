@@ -1,5 +1,8 @@
 * TIA operating point of the pair, loads and negcap tails with the real bias, DAC and offset stage
 
+* The listing reads devices by their schematic names, which the extracted TIA renumbers, so it
+* runs with --schematic.
+
 .include benches/harness/tia_frontend.inc
 
 * PHOTODIODES

@@ -1,7 +1,7 @@
 .subckt la1 INP INN OUTP OUTN VDD VSS IB
 
 * LOADS
-XRP VDD OUTP VSS rppd w=6u l=4.36u  ; 188 Ohm, I*R/2 = 0.20 V at typ, 0.23 V at slow_hot; 24 um2 for matching
+XRP VDD OUTP VSS rppd w=6u l=4.36u  ; about 190 Ohm, gain 5.8 dB at typ; 26 um2 for matching
 XRN VDD OUTN VSS rppd w=6u l=4.36u
 
 * PAIR

@@ -1,7 +1,7 @@
 .subckt la_stage INP INN OUTP OUTN VDD VSS IB
 
 * LOADS
-XRP VDD OUTP VSS rppd w=4u l=5.83u  ; 372 Ohm, I*R/2 = 0.19 V at typ, gain 5.3 dB; 22 um2 for matching
+XRP VDD OUTP VSS rppd w=4u l=5.83u  ; about 372 Ohm, gain 6.0 dB at typ; 23 um2 for matching
 XRN VDD OUTN VSS rppd w=4u l=5.83u
 
 * PAIR

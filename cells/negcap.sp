@@ -1,9 +1,9 @@
 .subckt negcap OUTP OUTN VSS IBN
 
 * TAIL MIRROR
-XMD IBN IBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
-XMTP SP IBN VSS VSS sg13_lv_nmos w=160u l=0.5u ng=80    $ 8 units, 0.3 mA; gm/ID 13 for a low V_DS,sat
-XMTN SN IBN VSS VSS sg13_lv_nmos w=160u l=0.5u ng=80
+XMD IBN IBN VSS VSS sg13_lv_nmos w=30u l=0.5u ng=3      $ 10 um fingers, as the tails have, so that the 8:1 ratio holds
+XMTP SP IBN VSS VSS sg13_lv_nmos w=240u l=0.5u ng=24    $ 55 mV above V_DS,sat at slow_hot; 10 um fingers keep the extracted netlist short
+XMTN SN IBN VSS VSS sg13_lv_nmos w=240u l=0.5u ng=24
 
 * CROSS-COUPLED PAIR
 * Two two-finger devices a side, interdigitated in the layout
@@ -12,5 +12,5 @@ XMPB OUTP OUTN SP VSS sg13_lv_nmos w=10u l=0.2u ng=2
 XMNA OUTN OUTP SN VSS sg13_lv_nmos w=10u l=0.2u ng=2
 XMNB OUTN OUTP SN VSS sg13_lv_nmos w=10u l=0.2u ng=2
 
-XC1 SP SN cap_cmim w=9.5u l=9.5u                        $ 138 fF typ, 152 fF at cap wcs
+XC1 SP SN cap_cmim w=8.5u l=8.5u                      $ 110 fF typ, 121 fF at cap wcs; 9 um gave 2.4 dB of peaking at slow_cold and 1.32 V
 .ends negcap

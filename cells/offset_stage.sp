@@ -3,7 +3,7 @@
 * LOADS
 * rppd mismatch goes as about 1.6 %/sqrt(WL in um2), so the loads are wide and long. At
 * 4u by 1.85u they gave about 0.8 mV at the input; at 12u by 5.83u about 0.25 mV.
-XRP VDD OUTP VSS rppd w=12u l=6.76u  ; 132 Ohm, I*R/2 = 0.13 V at typ, gain 1.8 dB at typ
+XRP VDD OUTP VSS rppd w=12u l=6.76u  ; about 142 Ohm, gain 3.4 dB at typ
 XRN VDD OUTN VSS rppd w=12u l=6.76u
 
 * PAIR

@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults they could show. A second reading of the plan
-later added case S1. Nothing in either reading was simulated. This table keeps each finding, how
+later added case S1. Nothing in either reading was simulated. A review of the first landed circuit
+added cases T1 to T5, each with a simulated failing case. This table keeps each finding, how
 severe it was, what the design does about it, and the test or run that covers it now.
 
 A row whose test is a corner run stays open until that run has been made and passed. The state
@@ -25,24 +26,26 @@ column names the run that closed a row, or says what is still missing.
      - The pair and the negcap cell take their current from PMOS sources mirrored from the bias.
        R_D only sets the common mode with the source resistor.
      - tia_ac.bw_ghz at slow_hot, and a one-off .op of the pair at the four corners (tia_op).
-       Open: on the schematic tia_ac gives 1.88 GHz at slow_hot, above the specification's
-       1.8 GHz but under the plan's 2.0 GHz, and tia_op gives A = 4.05 there against 4.5.
+       Met for the specification on the extracted TIA: tia_ac gives 1.84 GHz at slow_hot. Open
+       against the plan's 2.0 GHz (signoff/pending). tia_op was not rerun after the TIA rework.
    * - R2
      - The input Miller capacitance (1 + A)·C_gd was left out of C_T, which is then about 410 fF.
      - Blocks tia_bandwidth and eye_opening
      - C_T,eff is budgeted at 350 fF per input with the Miller term, and the pair is sized at a
        moderate gm/ID.
      - A one-off .ac of the input admittance at 1 GHz (tia_yin), tia_ac and link.eye_mv at
-       slow_hot. Met on the schematic: C_T,eff 306 fF at typ and 292 fF at slow_hot, and a
-       221 mV eye at slow_hot. Open for the extracted TIA.
+       slow_hot. Met: the eye is 210 mV at slow_hot on the extracted TIA (first CI run on the
+       final circuit). tia_yin was last run on the schematic of the first TIA (306 fF at typ,
+       292 fF at slow_hot) and not on the extracted one.
    * - R3
      - PTAT tails into rppd loads leave the LA tails about 5 mV at slow_hot.
      - Blocks chain_gain, eye_opening and function
      - I_tail·R_L/2 stays at or below 0.25 V at slow_hot, pairs run at gm/ID of 10 or more, and
        every tail keeps 50 mV above V_DS,sat.
      - A one-off .op of every tail at the four corners and at fast, 105 C, 1.08 V, and
-       chain_ac.gain_dbohm at slow_hot (headroom). Met on the schematic: the least tail margin
-       is 50 mV (offset stage, slow_hot), 82 mV at fast, 105 C, 1.08 V, where LA3 drops 0.252 V.
+       chain_ac.gain_dbohm at slow_hot (headroom), now the row tail_headroom over the range. Met:
+       at least 54 mV (offset stage, slow_hot at 105 C and 1.08 V). Open at the crossing of
+       slow MOS with res bcs (doc/crossings.rst).
    * - R4
      - A buffer pair in strong inversion leaves its tail in triode at slow_cold.
      - Costs gain margin
@@ -54,25 +57,24 @@ column names the run that closed a row, or says what is still missing.
      - LA1 is its own cell with W·L of at least 9 um², the offset stage at least 10 um², both on
        2 mA tails.
      - A 300-sample DC mismatch run at typ (sigma at most 2.5 uA) and trim.offset_after_mv at every
-       corner. Open: the 300-sample run of offset_dc gives 3.66 uA sigma. The kit's length
-       mismatch, drawn once a device, was the cause of most of the excess (doc/failures.rst).
+       corner. Open: the 300-sample runs of offset_dc give 2.55 uA at typ and 2.46 uA at slow_hot
+       (doc/offset.rst); see T1.
    * - R6
      - A PTAT DAC unit gives too small a full scale at slow_cold.
      - Misses the DAC coverage of the specification
      - The DAC unit comes from a current flat in temperature going as 1/R, with a 6-unit pedestal
        on INP.
      - A DC sweep of the DAC full scale at the four corners (dac_dc), and trim runs at 5 and
-       15 uA. Open: dac_dc gives a step of 0.361 to 0.439 uA and a full scale of at least
-       22.75 uA, and the runs at 5 and 15 uA are not made yet.
+       15 uA. Now the rows offset_after_trim_15ua and offset_after_trim_5ua and the coverage rows;
+       see T1.
    * - R7
      - A flat DAC step with a rising gain makes one LSB 7.6 mV at the output at slow_cold.
      - Costs offset margin
      - The gain window is 80.5 to 83.5 dBΩ at every corner, and the comparator pair is at least
        70 um².
-     - chain_ac.gain_dbohm at the four corners, chain_ac.lsb_mv, trim.offset_after_mv. Met on
-       the schematic at the four corners: 80.9 to 81.5 dBOhm, one LSB at most 5.4 mV at the
-       output, and at most 5.6 mV after trim over 40 samples. The supply crossings are open and
-       listed in signoff/pending.
+     - chain_ac.gain_dbohm over the range, dac_step.lsb_mv with mismatch, trim.offset_after_mv.
+       The gain holds 80.51 to 82.89 dBOhm and the trim at most 5.4 mV over 40 samples (first
+       CI run on the final circuit). One step reaches 7.23 mV with mismatch; see T2.
    * - R8
      - A 10 ns comparator low-pass settles only 5 time constants before the comparator fires.
      - Costs offset margin
@@ -87,30 +89,88 @@ column names the run that closed a row, or says what is still missing.
      - The gate ends of R_F come out on FBP and FBN. tia_loop breaks both modes with Tian's probe,
        and a mode below unity reports 180° with its DC loop gain.
      - tia_loop.pm_deg at the four corners, and the margin measurement's own tests
-       (tests/test_loop_margin.py). Met on the schematic, open for the extracted TIA.
+       (tests/test_loop_margin.py). Met on the extracted TIA: 76.9 degrees or more at the four
+       corners and 65.2 degrees at the slow_cold_high crossing.
    * - R10
      - The negcap margin was set at fast_cold, while cap wcs raises C1 at the slow corners.
      - Cosmetic
      - C1 is sized at the slow corners.
-     - tia_loop.pm_deg at slow_hot and slow_cold. Met on the schematic, open for the extracted
-       TIA.
+     - tia_loop.pm_deg at slow_hot and slow_cold. Met on the extracted TIA: 99.2 and 76.9
+       degrees.
    * - R11
      - A 1 mA offset stage cannot drive la1's input at 6 GHz.
      - Costs bandwidth margin
      - The offset stage has a 2 mA tail and a pole of at least 6 GHz.
      - A one-off .ac of the offset stage loaded by la1 at typ and slow_hot, now printed by
-       chain_ac. Open: the pole is 5.7 GHz at typ and 5.5 GHz at slow_hot against 6 GHz.
+       chain_ac. Open: the pole is 4.9 GHz at typ and 4.6 GHz at slow_hot against 6 GHz, since
+       the larger loads for offset and gain lowered it.
    * - R12
      - Slow ramps before the data multiply the transient run time.
      - Costs CI time
-     - The link and trim benches use a 200 ns ramp and start the search at 0.5 us.
-     - The wall time of the CI run, recorded in the README. Met: 758 s on 8 cores.
+     - The link and trim benches use a 200 ns ramp and start the search at 1.4 us, 1 us after EN.
+     - The wall and CPU time of the CI run, recorded in the README. The trim and link benches
+       still take most of it.
    * - S1
      - The buffer's own figures (2 mA, 200 Ω, gm/ID of 10) give about 5 dB, the chain about
        87 dBΩ and one DAC step 9 mV at the output, and no row caps the gain.
      - Blocks offset_after_trim
      - The buffer's I·R/2 is lowered to about 0.12 V, and the project's row dac_step_at_output
        holds one DAC step at the output to 6.5 mV at every corner.
-     - chain_ac.lsb_mv at every corner, a row of the project (dac_step_at_output). The buffer
-       has 110 Ohm loads on 2 mA and -0.3 to 0.3 dB of gain. Met at the four corners (4.6 to
-       5.4 mV); at 1.32 V the slow corners give 6.69 and 7.07 mV, listed in signoff/pending.
+     - dac_step.lsb_mv with mismatch at every corner, a row of the project
+       (dac_step_at_output). The buffer has 110 Ohm loads on 2 mA and about 0 dB of gain. Open:
+       7.23 mV with mismatch; see T2.
+   * - T1
+     - A trim at 15 uA of average light at slow_hot ends at code 63 with 52.5 mV of output
+       offset in 1 of 10 samples. The input-referred offset sigma is 3.66 uA at typ, where 5 to
+       15 uA of light need at most about 2.0 uA.
+     - Blocks offset_after_trim over the light range
+     - More area and finger groups in the chain's pairs, a TIA input pair at L = 0.2 um, and
+       the pedestal placed for equal margin at 5 and 15 uA.
+     - offset_dc with 300 samples at typ and slow_hot, the block attribution with mm_ok=0, the
+       rows dac_coverage_top and dac_coverage_bottom (30 samples, 3 sigma, four corners), and
+       the trim rows at 15 uA (slow_hot) and 5 uA (fast_cold). Open: offset_dc gives 2.55 uA at typ and 2.46 uA at
+       slow_hot (doc/offset.rst), dac_coverage_top misses at slow_hot by 0.42 uA, and
+       dac_coverage_bottom holds with 1.0 uA or more. In the first CI run on the final circuit
+       the 5 uA trims ended at most 5.0 mV, and eight of the ten 15 uA trims at most 4.8 mV
+       with codes up to 60; the other two stopped in the simulator (doc/failures.rst).
+   * - T2
+     - With mismatch, one DAC step at the 31 to 32 transition reaches 6.94 mV at slow_hot and
+       10.65 mV at slow_cold with 1.32 V.
+     - Costs offset margin
+     - DAC units of 0.6 um by 16 um on a 16 uA reference, one switch finger a unit.
+     - dac_largest_step (dac_dc, 30 samples, 3 sigma, four corners) and dac_step_at_output
+       (dac_step, 10 samples, four corners, 1.32 V). Open: dac_largest_step holds at 1.20 steps or
+       less (3 sigma, first CI run on the final circuit), but dac_step_at_output reaches
+       7.23 mV at fast_cold with 1.32 V in one of the two samples that draw a 1.3-step
+       transition.
+   * - T3
+     - When EN rises on a live supply, the chain's bias core takes 5.56 us to restart at
+       slow_cold.
+     - Blocks function in the documented sequence
+     - One cascoded PTAT core whose start-up lifts the cascode gate with the core, and tail loops
+       in every stage. The link and trim benches raise EN after the supply ramp and TRIM_EN 1 us
+       after EN.
+     - The restart row (startup.restart_us at most 1 us, four corners, over the range of supply
+       and temperature). Met: at most 0.22 us (slow_hot at 105 C and
+       1.08 V), first CI run on the final circuit.
+   * - T4
+     - The TIA reaches 1.876 GHz at slow_hot on the schematic and loses about 5 MHz per fF of
+       wiring.
+     - Blocks tia_bandwidth once drawn
+     - The TIA reworked for 2.0 GHz at slow_hot with a pre-layout allowance, then drawn
+       (layout/tia.py) and extracted, so that every TIA and chain row runs on the extracted TIA.
+     - tia_bandwidth and tia_bandwidth_range on the extracted TIA, and tia_alone in
+       signoff/tia.toml. Met on the extracted TIA: 1.84 GHz at slow_hot
+       in the receiver and 1.86 GHz for the TIA alone. The plan's 2.0 GHz is listed in
+       signoff/pending. The TIA peaks at most 1.96 dB alone over the range, the chain 0.42 dB.
+   * - T5
+     - The chain gain follows the supply, from 78.31 dBOhm at fast with 1.08 V to 84.19 dBOhm at
+       slow, -40 C and 1.32 V.
+     - Blocks chain_gain and dac_step_at_output at the supply ends
+     - Tail currents that do not follow VDD (one cascoded core, a tail loop a stage) and a bias
+       mix whose return sinks follow the process.
+     - chain_gain_range (chain_ac at every corner, 1.08 and 1.32 V, -40 and 105 C) and
+       tail_headroom over the same points. Met: 80.51 to 82.89 dBOhm, and every tail at
+       least 54 mV above V_DS,sat, first CI run on the final circuit. The crossing of slow MOS
+       with fast passives is open (doc/crossings.rst).
+

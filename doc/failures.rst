@@ -153,6 +153,43 @@ Negcap source wiring of the reworked TIA
    took only 0.4 fF off SN and widened the cell by 1.4 um, so they stay. With the output changes above, tia_alone reaches 1.871 GHz at
    slow_hot and peaks 1.40 dB at slow_cold, against 1.929 GHz and 0.92 dB on the schematic.
 
+Tail fingers doubled the simulation time
+   The first CI run on the extracted TIA took 368 CPU minutes, and one trim run at typ took
+   3.7 minutes. Magic extracts every finger as its own device, and the two 80-finger negcap tails
+   and the 10-finger diode made 170 of the TIA's 237 devices, against 38 in the schematic. The
+   tails and the diode now have 10 um fingers (next entries), which leaves 118 devices. The link
+   bench now takes a 1 ns largest step, which gave the same eye, bit errors and power at typ.
+
+Latch-up distance with the taller tails
+   With 10 um tail fingers the tail taps moved out, and KLayout's LU.b (N+ active in the p-well
+   at most 20 um from a tie) flagged the axis near the capacitor column. One tap tile now sits
+   on the axis beyond the capacitor, and its VSS trunk runs out to both tail tap rails.
+
+Less tail capacitance, more negcap peaking
+   Tails of 16 fingers of 10 um carried less junction and wiring capacitance on SP and SN, which
+   had been loading C1's ends and had masked part of it. With C1 at 9.5 um the TIA then peaked
+   4.1 dB at slow_cold with 1.32 V (tia_ac at the range), against 2.0 dB before, and its phase
+   margin fell to 57 degrees. With the final 24-finger tails, C1 is 8.5 um (110 fF), which gives
+   at most 1.96 dB of TIA peaking over the range and 1.84 GHz at slow_hot in the receiver. A 9 um
+   C1 gave 2.43 dB and 1.86 GHz.
+
+Tail fingers wider than the diode's
+   The crossings run (headroom) then showed the negcap tail 35 mV below V_DS,sat at slow_hot and
+   the offset stage's tail only 20 mV above it. The diode still had 2 um fingers against the
+   tails' 10 um, and the kit's narrow-width terms made the 8:1 mirror carry more than eight times
+   the diode's current. The extra current pulled the TIA's common mode from 0.766 to 0.724 V. The
+   diode now has 10 um fingers too (30 um in three), and the tails 240 um in 24 fingers, which
+   gives 55 mV of tail margin at slow_hot and a common mode of 0.763 V (headroom, on the
+   schematic).
+
+Benches that probed inside the TIA
+   With the TIA extracted, the start-up and headroom benches failed at every point, because they
+   read the negcap tail and the TIA's PMOS diode by their schematic names and the extraction
+   renumbers devices. The start-up bench now reads the same two currents where the bias cell
+   sources them, and the headroom bench reads the negcap tail margin from a schematic copy of the
+   negcap cell held at the TIA's output and bias voltages. tia_op, which lists the TIA's own
+   devices, runs with --schematic.
+
 Offset stage, LA and buffer
 ---------------------------
 
@@ -386,7 +423,26 @@ The gain spread leaves the DAC step no room for mismatch
    With the chain inside 80.4 to 82.8 dBOhm over the range at 100 MHz, one DAC step is 5.0 to
    5.8 mV at the output without mismatch (offset_dc), because the DC gain sits 0.4 dB above the
    100 MHz gain. The 31 to 32 transition keeps a 3 sigma spread of a third of a step with the new
-   units, so the high end of the range reaches 6.5 mV and more. The gain curves over temperature,
+   units, and with mismatch the step reached 7.23 mV at fast_cold with 1.32 V (dac_step, 10
+   samples, in the first CI run on the final circuit). The gain curves over temperature,
    about 1.2 dB higher at 25 C than at -40 or 105 C at typ, and the low end is held at 80 dBOhm by
    fast and 105 C, so the window cannot be narrowed by a shift alone.
 
+Operating point lost with the extracted TIA
+   The crossings run gave no chain_ac and dac_step figures at ss, -40 C and 1.32 V (also a point of
+   the range rows). ngspice's gmin stepping, source stepping and transient operating point all
+   failed with NaN in the bias core, while the schematic converged. Lumping the VSS diffusion's
+   area onto one dummy and the floating wire pieces were each ruled out by editing the extracted
+   netlist. With rshunt = 1e12 the point converges and gives 81.92 dBOhm, the schematic's figure.
+   Set in the sign-off options, it stopped the comparator's transient at ff, -40 C and 1.32 V
+   (timestep too small on the clock), so chain_ac and dac_step set it in their own decks. tia_loop
+   sets it too, since its operating point at slow_cold converged only by the transient fallback.
+
+Trim runs stopped at reltol 1e-3
+   At reltol 1e-3 a trim run took about half the time of 1e-4 and ended with the same codes and
+   offsets within 3 uV at typ and slow_hot. In the first CI run with it, two of the 60 trim runs
+   (15 uA at slow_hot, samples 1 and 2) stopped with the timestep too small during the search.
+   Both completed at 5e-4 and 2e-4. At 2e-4 the CI run took 248 CPU minutes, 148 of them in the
+   trim's 60 runs. At 5e-4 a trim took 1.6 minutes against 2.5, but one run of 60 (5 uA at
+   fast_cold, sample 9) stopped in the same way, so the trim and modes benches stay at 2e-4. The
+   start-up bench now takes a 100 ns largest step, which gave the same figures.

@@ -24,9 +24,9 @@ DEVICES = [
     ("source",   "XRS",       None,        "rppd", "5u",   "2.8u",  None),
     ("negcap",   "XNC.XMPA",  "XNC.XMNA",  "nmos", "10u",  "0.2u",  2),
     ("negcap",   "XNC.XMPB",  "XNC.XMNB",  "nmos", "10u",  "0.2u",  2),
-    ("tail",     "XNC.XMTP",  "XNC.XMTN",  "nmos", "160u", "0.5u",  80),
-    ("diode",    "XNC.XMD",   None,        "nmos", "20u",  "0.5u",  10),
-    ("cap",      "XNC.XC1",   None,        "cmim", "9.5u", "9.5u",  None),
+    ("tail",     "XNC.XMTP",  "XNC.XMTN",  "nmos", "240u", "0.5u",  24),
+    ("diode",    "XNC.XMD",   None,        "nmos", "30u",  "0.5u",  3),
+    ("cap",      "XNC.XC1",   None,        "cmim", "8.5u", "8.5u",  None),
 ]
 
 PCELLS = Path("build/gds/pcells")
@@ -449,8 +449,17 @@ def build():
     diode = GROUP["diode"][0]
     xmd = mos_row(top, [diode], {diode: ("IBN", "IBN", "VSS")}, centre - active_width(SIZE[diode]) / 2,
                   -um(SIZE[diode][1]) / SIZE[diode][3] / 2, diode=True, mirrored=False)
-    right = max(xmd.x1, cap_x + cap_w + 0.6)
     island = cap_l / 2 + 2.0
+
+    # AXIS TAP
+    # The tall tail rows put their taps more than 20 um from the diode, so a tap on the axis
+    # beyond the capacitor column holds the latch-up distance. Its trunk reaches the tail taps.
+    tap_x = max(xmd.x1, cap_x + cap_w + 0.6) + 0.5
+    place(top, ("ptap1", "2u", "1u", None), tap_x, -0.5)
+    for x_via in (tap_x + 0.5, tap_x + 1.5):
+        via(top, x_via, 0, "m1", "m2", pads=False)
+    track(top, "VSS", tap_x, tap_x + 2, 0, 0.6)
+    right = tap_x + 2.6
 
     # NEGCAP TAILS
     # The tail row is centred on the core, and its rails span the wider of the two.
@@ -515,7 +524,7 @@ def build():
     trunk("IBN", ibn_x, -tail.gates["IBN"], tail.gates["IBN"])
     trunk("S", common_x, -pair.tracks["S"], pair.tracks["S"])
     dummy_x = (pair.right + negcap.left) / 2
-    for x in ((v0 + v1) / 2, dummy_x, xmd.x1 - 0.3):
+    for x in ((v0 + v1) / 2, dummy_x, xmd.x1 - 0.3, tap_x + 1.0):
         trunk("VSS", x, -ptap_y, ptap_y)
     wire(top)
 
