@@ -91,9 +91,9 @@ The tests of the project's own measurement code:
     make test
 
 `make signoff` runs every row at every corner, as CI does (`.ci/run`, which also signs off
-`signoff/tia.toml`). A whole `.ci/run` on a clean clone took 2742 s of wall time and 248 CPU
-minutes on 8 cores with the trim bench at reltol 2e-4, 148 of those minutes in the trim's 60
-mismatch runs. `make crossings` runs the block benches once at the crossings of the ranges,
+`signoff/tia.toml`). A whole `.ci/run` on a clean clone took 2567 s of wall time and 224 CPU
+minutes on 8 cores, above the 200 CPU minutes that we aim for; the trim's 60 mismatch
+transients take more than half of it. `make crossings` runs the block benches once at the crossings of the ranges,
 outside CI, and writes `doc/crossings_table.rst` (see `doc/crossings.rst`).
 
 ## Ports
