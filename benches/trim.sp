@@ -4,14 +4,17 @@
 
 * SUPPLY RAMP AND SEQUENCE
 * The supply ramps in 200 ns with EN low, and EN rises at 250 ns with RST_N. TRIM_EN follows
-* 1 us after EN, the wait that the restart time allows. TRIM_CLK runs from 100 ns, so the logic
-* sees clock edges while RST_N is low and leaves the unknown state. The logic samples TRIM_EN at
-* 1.3 us and starts at 1.4 us, and the last of the 20 rising edges, at 2.0 us, ends the search.
+* 1 us after EN, the wait that the restart time allows. The logic samples TRIM_EN at 1.3 us and
+* starts at 1.4 us, and the last rising edge, at 2.0 us, ends the search.
+* TRIM_CLK starts at 1.2 us, after the dark reading, to save time: every comparator cycle costs
+* about 240 time steps, and the link and modes benches run the clock from power-up. RST_N, low
+* from the start, clears the logic before the first clock edge: the code and TRIM_DONE read 0 V
+* at 1.1 us in a run at typ.
 vsupply vdd_source 0 pwl(0 0 200n {vdd})
 venable en_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd})
-vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 20)
+vclock trim_clk_source 0 pulse(0 {vdd} 1200n 100p 100p 50n 100n 9)
 .param light=10u
 ilight inp 0 pwl(0 0 1200n 0 1201n {light})
 
@@ -20,9 +23,10 @@ save v(outp) v(outn) v(vdd) v(trim_done) v(code5) v(code4) v(code3) v(code2) v(c
 
 * The search runs at reltol 2e-4 to save time. At 1e-3 two runs of 60 stopped with the timestep
 * too small, and at 5e-4 one, while 2e-4 completed every run. Against 1e-4 the offsets after
-* trim moved by under 3 uV at 1e-3, with the same codes.
+* trim moved by under 3 uV at 1e-3, with the same codes. A 5 ns step ceiling in place of 1 ns
+* moved them by under 0.1 uV.
 option reltol=2e-4
-tran 1n 2100n
+tran 5n 2100n
 
 * BEFORE TRIM, DARK AT CODE 0 AFTER THE RESTART
 let vdiff = v(outp) - v(outn)

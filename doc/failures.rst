@@ -446,3 +446,15 @@ Trim runs stopped at reltol 1e-3
    trim's 60 runs. At 5e-4 a trim took 1.6 minutes against 2.5, but one run of 60 (5 uA at
    fast_cold, sample 9) stopped in the same way, so the trim and modes benches stay at 2e-4. The
    start-up bench now takes a 100 ns largest step, which gave the same figures.
+   Most of a trim run's time steps fall on the comparator's cycles, about 240 of them a clock.
+   The trim bench's clock now starts at 1.2 us, after the dark reading, and its largest step is
+   5 ns, which took a run at typ from 136 to 80 s with the same code and the offsets within
+   0.1 uV. The link and modes benches keep the clock running from power-up.
+
+A 3-unit pedestal missed both coverage ends
+   The coverage run of the CI left 1.4 uA more margin at the bottom end than at the top at
+   slow_hot, so a 3-unit pedestal was tried to move 0.8 uA to the top. With two devices fewer,
+   ngspice drew every mismatch sample anew, and the 30-sample sigma rose from about 2.2 to about
+   2.8 uA. The top end then gave -1.26 uA at slow_hot and the bottom end -2.11 uA at fast_cold
+   (coverage, 30 samples at each corner), so the pedestal went back to 5 units. The 30-sample
+   estimate of 3 sigma moves by about 1 uA between draws (doc/attempts).

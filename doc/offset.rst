@@ -71,3 +71,11 @@ schematic. The same seeds were used for every block.
 The offset stage and LA1 together give as much as the TIA. Their offsets reach the input divided
 by the TIA's 1.2 kOhm, so 1.5 uA is about 1.8 mV at the offset stage's input. The next step is
 more area in those two pairs where their poles allow, or more transimpedance in the TIA.
+
+Pedestal
+--------
+
+The pedestal of 5 units was placed from the nominal offsets. A 3-unit pedestal, tried to share
+the coverage margin between the ends, changed the mismatch draw of every sample, and its coverage
+run (30 samples at each corner) gave a sample sigma of 2.6 to 3.1 uA with both ends short. The
+records of the coverage row are in doc/attempts.
