@@ -79,9 +79,11 @@ column names the run that closed a row, or says what is still missing.
      - A 10 ns comparator low-pass settles only 5 time constants before the comparator fires.
      - Costs offset margin
      - The low-pass has τ of at most 7 ns.
-     - The logic bench (not built yet) and trim.offset_after_mv at typ. Open until the logic
-       bench exists; the low-pass is 2 kOhm on 2 pF, 5.5 ns at typ and 6.6 ns at slow_cold with the
-       pair's gate capacitance, and trim.offset_after_mv is at most 5.6 mV over 40 samples.
+     - The logic bench and trim.offset_after_mv at typ. Met: the logic bench checks at every
+       falling edge of TRIM_CLK that the code has been steady for half a clock, with no failure
+       (one run of the logic bench); the low-pass is 2 kOhm on 2 pF, 5.5 ns at typ and 6.6 ns at
+       slow_cold with the pair's gate capacitance, and trim.offset_after_mv is at most 5.6 mV over
+       40 samples.
    * - R9
      - The TIA loop has no place to break it once drawn, and the common-mode loop may never reach
        unity gain.
