@@ -55,11 +55,11 @@ every receiver figure as "schematic", which `signoff/pending` lists as a fault o
 | Code change of a search during data, steps | ≤ 1 (project) | 3 |  |  |  | extracted TIA, schematic chain, modes transient |
 | Code change after an EN cycle in the dark, steps | ≤ 1 (project) | 0 |  |  |  | extracted TIA, schematic chain, modes transient |
 
-The misses (coverage above 15 uA at slow_hot, one DAC step with mismatch, a search during data),
-the model rows, the trim logic's own bench and its flow are listed in `signoff/pending`, which CI
-prints, with their best figures and the attempts made. The input-referred offset is recorded in
-`doc/offset.rst`, the mode changes in `doc/modes.rst` and the crossings of the ranges in
-`doc/crossings.rst`.
+The misses (coverage above 15 uA at slow_hot, one DAC step with mismatch, a search during data)
+and the model rows are listed in `signoff/pending`, which CI prints, with their best figures and
+the attempts made. The trim logic's bench and flow are under "Trim logic" below. The
+input-referred offset is recorded in `doc/offset.rst`, the mode changes in `doc/modes.rst` and the
+crossings of the ranges in `doc/crossings.rst`.
 
 ## TIA layout
 
@@ -76,10 +76,10 @@ the TIA to the DAC and the offset stage lie outside the layout and keep their es
 ## Running it
 
 The project needs ngspice 45, Icarus Verilog, KLayout with its Python module, Python 3 (the
-packages in requirements.txt, which make installs), the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that every failing item is on the pending list in
-`signoff/pending`.
+packages in requirements.txt, which make installs), the IHP SG13G2 kit under `$PDK_ROOT`,
+OpenROAD, Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the project's
+sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that every failing item is on the pending list in `signoff/pending`.
 
 The main job draws the TIA, builds the trim logic and runs the whole receiver at the typical
 corner: power-up, the trim search at 10 uA average light, and 254 bits of PRBS7 at 2.5 Gb/s.
@@ -135,6 +135,56 @@ within one step of a search on the average light (trim_during_data, listed in
 range (startup bench, supply_off_ua). EN turns off the bias and every tail, but the self-biased
 TIA core (R_D, the input pair and R_S) has no switch.
 
+## Trim logic
+
+`rtl/trim_sar.sv` has a self-checking bench and a reset test in Icarus (`rtl/tb/`), and
+`flow/run.py` takes it through the kit's stock OpenROAD flow. Both are command benches without
+corners in `signoff/receiver.toml`:
+
+    signoff sim signoff/receiver.toml logic --out build/logic
+    signoff sim signoff/receiver.toml flow --out build/logic
+
+- The bench drives the search with a behavioural chain. The comparator fires on each falling
+  edge of TRIM_CLK and gives 1 while the offset exceeds the code times one 0.4 uA step. The
+  expected code leaves the residual within one step above zero, limited to 0 and 63, and each
+  trial code before it follows from that code.
+- It runs every code at six points within its step, offsets beyond both ends, repeated searches,
+  TRIM_EN held high, TRIM_EN falling or rising again during a search, RST_N during a search and
+  on a held code, and TRIM_EN rising from 5 ns before to 5 ns after a clock edge. It checks the
+  outputs at every rising edge, and that the code has been steady for half a clock whenever the
+  comparator fires. Each failed check is printed with its case.
+- TRIM_EN held high through RST_N starts one search after RST_N rises, since high TRIM_EN starts
+  a search. The bench holds the logic to that.
+- The reset test starts with every input unknown. RST_N falls while the clock is still unknown,
+  then the clock runs with TRIM_EN and CMP unknown and then toggling, RST_N rises and one search
+  runs on random decisions. An output bit seen unknown at any nanosecond after RST_N fell counts
+  in `unknown_outputs`.
+- `flow/run.py` runs the flow for ihp-sg13g2 with `flow/config.mk` and `flow/trim_sar.sdc` in
+  `orfs/` under the run folder, with both Liberty corners and a 5 % derate. It reads each corner's
+  setup and hold paths after routing and extraction (`6_corner_checks.rpt`, written by
+  `flow/corner_report.tcl`) and the detailed router's DRC and antenna counts. Both corners are
+  timed on one extraction with the platform's rules. The flow's KLayout DRC and LVS are not run.
+
+| Pin | Constraint | Reason |
+|---|---|---|
+| TRIM_CLK | 100 ns period, 100 ps edges | 10 MHz from the bench |
+| CMP | 0 to 20 ns after the falling edge | the comparator fires on the falling edge and its latch holds CMP |
+| TRIM_EN, RST_N | at most 10 ns to the registers, no hold check | asynchronous, and TRIM_EN has its own sampling register |
+| TRIM_CODE, TRIM_DONE | valid 2 ns after the rising edge, 20 fF load | the chain settles over the rest of the half clock before the comparator fires |
+| every path | derate 0.95 early and 1.05 late | the specification's 5 % derate |
+
+| Row | Limit | Figure | CPU time of one run |
+|---|---|---|---|
+| logic.failures | 0 | 0 of 11791 checks in 416 cases, and the reset test | 5 s |
+| logic.unknown_outputs | 0 | 0 | |
+| flow.slack_slow_ns | ≥ 0 | 0.321 (hold; setup 1.100) | 140 s |
+| flow.slack_fast_ns | ≥ 0 | 0.133 (hold; setup 1.608) | |
+| flow.violations | 0 | 0 (DRC 0, antenna nets 0) | |
+
+The figures come from one run of each bench with `signoff sim` as above. The planted fault
+`tests/faults/trim_kept_bit_inverted.patch` inverts the test of CMP, and the bench then counts
+4204 failures.
+
 ## Design notes
 
 - Every block is a hand-written subcircuit in `cells/`, with the reason for each size beside its
@@ -174,7 +224,8 @@ TIA core (R_D, the input pair and R_S) has no switch.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `rx.sp` |
-| rtl/ | the trim search, `trim_sar.sv` |
+| rtl/ | the trim search, `trim_sar.sv`, with its bench and reset test in `rtl/tb/` |
+| flow/ | the OpenROAD flow script of the trim logic, its configuration, SDC and report readers |
 | layout/ | the TIA's gdstk script, the PCell generator and the plot script |
 | benches/ | ngspice decks, one a figure group, with shared harnesses and the generated PRBS7 stimulus |
 | measure/ | PRBS7 stimulus, eye opening and bit errors, TIA loop margin |
