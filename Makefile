@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/receiver.toml
 
-.PHONY: all test link signoff crossings tables sizes layout plot clean
+.PHONY: all test link signoff crossings tables sizes layout plot results datasheet clean
 
 all: build/python.stamp build/trim_sar.vvp benches/stimulus/link_prbs7.inc benches/stimulus/modes_prbs7.inc build/gds/tia.gds
 
@@ -75,6 +75,20 @@ plot: doc/tia_layout.png
 
 doc/tia_layout.png: build/gds/tia.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@ 1000
+
+# DATASHEET
+# The results tables (doc/results_table.rst and the README's) and the datasheet's figures are written
+# from one sign-off run folder, RUN_DIR, and carry its RUN_LABEL, for example the date and commit of a
+# CI run. FIGURES may name some of the figures while a bench is missing.
+RUN_DIR ?= build/signoff/receiver
+RUN_LABEL ?=
+FIGURES ?= gain,eye,offset,noise,ber
+
+results: build/python.stamp
+	$(PYTHON) -m doc.results $(RUN_DIR)/spec/values.csv --run "$(RUN_LABEL)"
+
+datasheet: results
+	$(PYTHON) -m doc.plots $(RUN_DIR) --run-label "$(RUN_LABEL)" --figures $(FIGURES)
 
 clean:
 	rm -rf build

@@ -23,6 +23,11 @@ meas ac bw when zt=corner_dbohm fall=last
 let bw_ghz = bw / 1e9
 echo "bw_ghz = $&bw_ghz"
 
+* GAIN CURVE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata chain_gain.txt zt
+
 * STAGE GAINS AT 100 MHZ
 let tia_dbohm = db(v(xrx.tiap) - v(xrx.tian))
 let offset_db = db(v(xrx.osp) - v(xrx.osn)) - tia_dbohm

@@ -15,5 +15,14 @@ noise v(outp, outn) ilight dec 20 1meg 20g
 setplot noise2
 let inoise_ua = onoise_total / $gain * 1e6
 echo "inoise_ua = $&inoise_ua"
+
+* NOISE DENSITY FOR THE DATASHEET
+* density_midband is the output noise over the midband gain, the curve that inoise_ua
+* integrates. inoise_spectrum refers the same noise through the gain at each frequency.
+setplot noise1
+let density_midband = onoise_spectrum / $gain
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt density_midband inoise_spectrum
 .endc
 .end
