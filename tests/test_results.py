@@ -13,7 +13,8 @@ HEADER = "row,where,value,unit,netlist\n"
 def run(tmp_path, values, readme=CASES / "results_readme.md"):
     shutil.copy(readme, tmp_path / "README.md")
     status = main([str(values), "--run", "case run", "--config", str(CONFIG),
-                   "--table", str(tmp_path / "table.rst"), "--readme", str(tmp_path / "README.md")])
+                   "--table", str(tmp_path / "table.rst"), "--summary", str(tmp_path / "summary.rst"),
+                   "--readme", str(tmp_path / "README.md")])
     return status, tmp_path / "table.rst", tmp_path / "README.md"
 
 
@@ -40,6 +41,17 @@ def test_known_table(tmp_path):
         "Offset after trim, worst of 3 samples, mV", "≤ 10", "5.31", "5.42",
         "extracted TIA, schematic chain, trim transient"]
     assert cells(table, "Vertical eye from the model, PRBS7 20 uA pp, mV")[2:4] == ["not run", "not run"]
+
+
+def test_summary_names_the_worst_corner(tmp_path):
+    assert run(tmp_path, CASES / "results_values.csv")[0] == 0
+    summary = tmp_path / "summary.rst"
+    assert "Run: case run." in summary.read_text()
+    assert cells(summary, "Conversion gain at 100 MHz, dBΩ")[1:] == ["≥ 80", "82.89", "81.50 (slow_hot)"]
+    assert cells(summary, "Gain peaking, dB")[1:] == ["≤ 1.5", "0.40", "0.42 (slow_hot)"]
+    assert cells(summary, "Offset after trim, worst of 3 samples, mV")[2:] == ["5.31", "5.42 (slow_hot)"]
+    assert cells(summary, "Input-referred noise, uA rms")[2:] == ["n/a", "0.44 (slow_hot)"]
+    assert cells(summary, "Vertical eye, PRBS7 20 uA pp, mV")[2:] == ["231", "231 (typ), not run at slow_hot"]
 
 
 @pytest.mark.parametrize("row, values, worst", [

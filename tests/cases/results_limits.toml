@@ -14,6 +14,13 @@ vdd = 1.08
 temp = 105
 
 [[spec]]
+name = "tia_bandwidth"
+figure = "tia_ac.bw_ghz"
+cell = "tia"
+min = 1.8
+unit = "GHz"
+
+[[spec]]
 name = "chain_gain"
 figure = "chain_ac.gain_dbohm"
 min = 80
@@ -24,6 +31,12 @@ name = "chain_peaking"
 figure = "chain_ac.peaking_db"
 max = 1.5
 unit = "dB"
+
+[[spec]]
+name = "eye_opening"
+figure = "link.eye_mv"
+min = 140
+unit = "mV"
 
 [[spec]]
 name = "power"
@@ -50,6 +63,13 @@ figure = "trim.offset_before_mv"
 unit = "mV"
 samples = 3
 stretch = true
+
+[[spec]]
+name = "noise"
+figure = "noise.inoise_ua"
+max = 1.0
+unit = "uA"
+corners = ["slow_hot"]
 
 [[spec]]
 name = "model_eye"

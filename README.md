@@ -98,6 +98,14 @@ minutes on 8 cores, above the 200 CPU minutes that we aim for; the trim's 60 mis
 transients take more than half of it. `make crossings` runs the block benches once at the crossings of the ranges,
 outside CI, and writes `doc/crossings_table.rst` (see `doc/crossings.rst`).
 
+The datasheet, `doc/datasheet.rst`, takes its tables and figures from one sign-off run folder.
+`make results` writes the results table above, `doc/results_table.rst` and
+`doc/results_summary.rst` from the folder's `spec/values.csv`, and `make datasheet` also draws the
+figures from the benches' curves in the same folder. Both take the folder and a label naming the
+run, for example after a CI run:
+
+    make datasheet RUN_DIR=build/signoff/receiver RUN_LABEL="CI run of DATE at COMMIT"
+
 ## Ports
 
 | Port | Direction | Function |
@@ -183,5 +191,5 @@ TIA core (R_D, the input pair and R_S) has no switch.
 | sizing/ | gm/ID tables of the kit's lv devices and one sizing script a block |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration and table writer of `make crossings` |
-| doc/ | design review, design failures, crossings, the layout picture |
+| doc/ | the datasheet with its generated tables and figures and their scripts, design review, design failures, crossings, the layout picture |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ and planted faults in tests/faults/ |

@@ -7,12 +7,15 @@ Run: case run.
 
 | Row | Limit | typ | slow_hot | Source |
 |---|---|---|---|---|
+| TIA bandwidth, GHz | ≥ 1.8 | 2.21 | 1.84 | extracted TIA |
 | Conversion gain at 100 MHz, dBΩ | ≥ 80 | 82.89 | 81.50 | extracted TIA, schematic chain |
 | Gain peaking, dB | ≤ 1.5 | 0.40 | 0.42 | extracted TIA, schematic chain |
+| Vertical eye, PRBS7 20 uA pp, mV | ≥ 140 | 231 | not run | extracted TIA, schematic chain, link transient |
 | Power while receiving data, mW | ≤ 30 | 13.6 | n/a | extracted TIA, schematic chain, link transient |
 | Bit errors in 254 bits | 0 | 0 | 2 | extracted TIA, schematic chain, link transient |
 | Offset after trim, worst of 3 samples, mV | ≤ 10 | 5.31 | 5.42 | extracted TIA, schematic chain, trim transient |
 | Offset before trim, worst of 3 samples, mV | reported | 112 | 107 | extracted TIA, schematic chain, trim transient |
+| Input-referred noise, uA rms | ≤ 1 | n/a | 0.44 | extracted TIA, schematic chain, .noise estimate |
 | Vertical eye from the model, PRBS7 20 uA pp, mV | ≥ 140 | not run | not run | model |
 | Bit error ratio at 10 uA pp | ≤ 1e-12 (stretch) | 3.2e-15 | not run | model |
 | Coverage above 15 uA, mean less 3 sigma of 30 samples, uA | ≥ 0 (project) | 0.57 | -0.42 | extracted TIA, schematic chain |
