@@ -270,8 +270,9 @@ pending list of the sign-off configuration.
   one step (Mode changes, section Results). The specification runs the search with the light
   held at its average, which the trim rows meet.
 
-Rows that a run prints as "not run" had no bench in that run, and the pending list names every
-part that is not built yet.
+A row printed as "not run" has no figure in the run named above the table, either because its
+bench is not built yet or because that run left it out. The pending list names every part that is
+not built yet.
 
 The crossings of the ranges are run once, outside CI, by ``make crossings`` (Crossings of the
 ranges, section Results). Three figures miss there:
@@ -297,7 +298,7 @@ Other limits of what was run:
   slow_hot is recorded in Mode changes, section Results.
 - The chain's peaking row compares the highest gain of the sweep with the gain at 100 MHz. In
   the gain curves the highest gain lies at 10 MHz, the low end of the sweep, at every corner,
-  and the gain falls by about 2 dB from there to 1 GHz before its roll-off. The row therefore
-  measures this rise towards low frequencies. A bump of at most 0.3 dB sits near 1.3 GHz at typ
-  and slow_cold. No bench sweeps below 10 MHz.
+  and the gain falls by 1.5 to 2.3 dB from there to 1 GHz before its roll-off. The row therefore
+  measures this rise towards low frequencies. The only local maximum is a bump of 0.3 dB near
+  1.3 GHz at slow_cold. No bench sweeps below 10 MHz.
 - No bench measures jitter or the horizontal eye, supply rejection, or light above 20 uA pp.

@@ -88,6 +88,19 @@ def read_samples(path, row):
     return samples
 
 
+def corner_figures(figures, row):
+    """The figures of one row by corner, without their places."""
+    return {corner: [value for _, value in pairs] for corner, pairs in figures.get(row, {}).items() if pairs}
+
+
+def smallest_corner(figures, row):
+    """The corner whose lowest figure of the row is the lowest of all."""
+    lowest = {corner: min(values) for corner, values in corner_figures(figures, row).items()}
+    if not lowest:
+        raise PlotError(f"the run holds no figure of {row}")
+    return min(lowest, key=lowest.get)
+
+
 def held_corners(config_rows, corners, row):
     for spec in config_rows:
         if spec["name"] == row:
@@ -108,10 +121,9 @@ def gain_inputs(run, corners, config_rows, figures):
 
 
 def eye_inputs(run, corners, config_rows, figures):
-    openings = {corner: min(values) for corner, values in figures.get("eye_opening", {}).items()}
-    if "typ" not in openings:
+    if "typ" not in corner_figures(figures, "eye_opening"):
         raise PlotError(f"{run / 'spec/values.csv'} holds no eye_opening at typ")
-    worst = min(openings, key=openings.get)
+    worst = smallest_corner(figures, "eye_opening")
     eyes = {}
     for corner in dict.fromkeys(["typ", worst]):
         path = run / "spec/link" / corner / "link_out.txt"
@@ -135,9 +147,10 @@ def noise_inputs(run, corners, config_rows, figures):
     for corner in held_corners(config_rows, corners, "noise"):
         path = run / "spec/noise" / corner / "noise_density.txt"
         curves[corner] = read_columns(path, ["frequency", "density_midband", "inoise_spectrum"])
-        if not figures.get("noise", {}).get(corner):
+        noise = corner_figures(figures, "noise")
+        if corner not in noise:
             raise PlotError(f"{run / 'spec/values.csv'} holds no noise figure at {corner}")
-        curves[corner]["inoise_ua"] = max(figures["noise"][corner])
+        curves[corner]["inoise_ua"] = max(noise[corner])
     return curves
 
 
@@ -199,6 +212,8 @@ def draw_eye(plt, eyes, path, run_label):
 
 
 def draw_offset(plt, offsets, path, run_label):
+    from matplotlib import ticker
+
     figure, axes = new_figure(plt, 2)
     titles = {"offset_before_trim": "Before trim (dark, code 0)", "offset_after_trim": "After trim (10 uA)"}
     for axis, (row, samples) in zip(axes, offsets.items()):
@@ -208,6 +223,8 @@ def draw_offset(plt, offsets, path, run_label):
         if row == "offset_after_trim":
             axis.axhline(10, color="0.4", linestyle="--", linewidth=0.8, label="10 mV")
         axis.set_title(titles[row], fontsize=9)
+        axis.xaxis.set_major_locator(ticker.MaxNLocator(integer=True))
+        axis.set_ylim(bottom=0)
         axis.set_xlabel("Mismatch sample")
         axis.set_ylabel("Output offset, mV")
         axis.grid(True, linewidth=0.3)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from doc.plots import PlotError, fold, main, read_ber_curve, read_columns, read_samples
+from doc.plots import PlotError, fold, main, read_ber_curve, read_columns, read_samples, smallest_corner
 
 CASES = Path(__file__).parent / "cases"
 
@@ -89,3 +89,12 @@ def test_missing_ber_curve_fails_and_draws_nothing(tmp_path, capsys):
         shutil.copy(CASES / "plots_ber_curve.csv", run / "spec/model" / corner / "ber_curve.csv")
     assert main(arguments) == 0
     assert (tmp_path / "doc/datasheet_ber.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_eye_in_both_orders(order):
+    pairs = [("slow_hot", 210.0), ("slow_cold", 181.0), ("fast_cold", 224.0)][::order]
+    figures = {"eye_opening": {corner: [(corner, value)] for corner, value in pairs}}
+    assert smallest_corner(figures, "eye_opening") == "slow_cold"
+    with pytest.raises(PlotError):
+        smallest_corner(figures, "model_eye")
