@@ -286,8 +286,8 @@ ranges, section Results). Three figures miss there:
 Other limits of what was run:
 
 - The noise row is an estimate from .noise at slow_hot. ngspice has no periodic noise analysis,
-  so the comparator and any other clocked circuit add noise that .noise does not see, and the
-  transient devices are noiseless, so every eye is deterministic.
+  so .noise does not see the noise that the comparator and any other clocked circuit add. Its
+  devices are also silent in transient, which makes every eye deterministic.
 - The bit error ratio comes from the model alone. The link transient slices 254 bits at each
   corner.
 - Only the TIA with its negcap cell is drawn. The other blocks and the wires from the TIA to the
@@ -297,8 +297,8 @@ Other limits of what was run:
 - The mode changes (a search during data and after an EN cycle) run at typ in CI. One run at
   slow_hot is recorded in Mode changes, section Results.
 - The chain's peaking row compares the highest gain of the sweep with the gain at 100 MHz. In
-  the gain curves the highest gain lies at 10 MHz, the low end of the sweep, at every corner,
-  and the gain falls by 1.5 to 2.3 dB from there to 1 GHz before its roll-off. The row therefore
-  measures this rise towards low frequencies. The only local maximum is a bump of 0.3 dB near
-  1.3 GHz at slow_cold. No bench sweeps below 10 MHz.
+  the gain curves of the run printed on the gain figure, the highest gain lies at 10 MHz, the
+  low end of the sweep, at every corner, and the gain falls by 1.5 to 2.3 dB from there to 1 GHz
+  before its roll-off. The row therefore measures this rise towards low frequencies. The only
+  local maximum is a bump of 0.3 dB near 1.3 GHz at slow_cold. No bench sweeps below 10 MHz.
 - No bench measures jitter or the horizontal eye, supply rejection, or light above 20 uA pp.
