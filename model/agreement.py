@@ -14,7 +14,7 @@ def transient(folder, header, netlist, code):
     """The link's data phase on the whole receiver, from its operating point at a fixed code.
 
     The loads and sources are those of the link bench after its search: EN high, TRIM_CLK
-    stopped low, the light at its average until the first bit. The step ceiling is the link's.
+    stopped low, the light at its average until the first bit.
     """
     stimulus = folder / "agreement_prbs7.inc"
     with open(stimulus, "w") as handle:
@@ -45,7 +45,9 @@ def transient(folder, header, netlist, code):
 .control
 option rshunt=1e12
 save v(outp) v(outn)
-tran 100p {stop_ns:.1f}n 0 1n
+* The step ceiling is 20 ps. At typ the link's 1 ns ceiling gave 222.3 mV in this deck against
+* 233.3 mV with 20 ps, while the link bench itself gave 231.3 mV.
+tran 100p {stop_ns:.1f}n 0 20p
 let vdiff = v(outp) - v(outn)
 wrdata agreement_out.txt vdiff
 .endc
