@@ -56,10 +56,11 @@ every receiver figure as "schematic", which `signoff/pending` lists as a fault o
 | Code change after an EN cycle in the dark, steps | ≤ 1 (project) | 0 |  |  |  | extracted TIA, schematic chain, modes transient |
 
 The misses (coverage above 15 uA at slow_hot, one DAC step with mismatch, a search during data),
-the model rows, the trim logic's own bench and its flow are listed in `signoff/pending`, which CI
-prints, with their best figures and the attempts made. The input-referred offset is recorded in
+the trim logic's own bench and its flow are listed in `signoff/pending`, which CI prints, with
+their best figures and the attempts made. The input-referred offset is recorded in
 `doc/offset.rst`, the mode changes in `doc/modes.rst` and the crossings of the ranges in
-`doc/crossings.rst`.
+`doc/crossings.rst`. The model's eye and BER, and its agreement with the transistors, are
+recorded in `doc/model.rst`; they were not part of the CI run above.
 
 ## TIA layout
 
@@ -178,6 +179,7 @@ TIA core (R_D, the input pair and R_S) has no switch.
 | layout/ | the TIA's gdstk script, the PCell generator and the plot script |
 | benches/ | ngspice decks, one a figure group, with shared harnesses and the generated PRBS7 stimulus |
 | measure/ | PRBS7 stimulus, eye opening and bit errors, TIA loop margin |
+| model/ | the receiver model, fitted from block simulations, and its model and agreement benches |
 | sizing/ | gm/ID tables of the kit's lv devices and one sizing script a block |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration and table writer of `make crossings` |
