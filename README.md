@@ -57,11 +57,12 @@ every receiver figure as "schematic", which `signoff/pending` lists as a fault o
 | Code change after an EN cycle in the dark, steps | ≤ 1 (project) | 0 |  |  |  | extracted TIA, schematic chain, modes transient |
 <!-- end of results table -->
 
-The misses (coverage above 15 uA at slow_hot, one DAC step with mismatch, a search during data)
-and the model rows are listed in `signoff/pending`, which CI prints, with their best figures and
-the attempts made. The trim logic's bench and flow are under "Trim logic" below. The
-input-referred offset is recorded in `doc/offset.rst`, the mode changes in `doc/modes.rst` and the
-crossings of the ranges in `doc/crossings.rst`.
+The rows that miss (coverage above 15 uA at slow_hot, one DAC step with mismatch, a search during
+data) are listed in `signoff/pending`, which CI prints, with their best figures and the attempts
+made. The trim logic's bench and flow are under "Trim logic" below, and the model's eye, BER and
+agreement with the transistors are recorded in `doc/model.rst`. The input-referred offset is
+recorded in `doc/offset.rst`, the mode changes in `doc/modes.rst` and the crossings of the ranges
+in `doc/crossings.rst`.
 
 ## TIA layout
 
@@ -239,6 +240,7 @@ The figures come from one run of each bench with `signoff sim` as above. The pla
 | layout/ | the TIA's gdstk script, the PCell generator and the plot script |
 | benches/ | ngspice decks, one a figure group, with shared harnesses and the generated PRBS7 stimulus |
 | measure/ | PRBS7 stimulus, eye opening and bit errors, TIA loop margin |
+| model/ | the receiver model, fitted from block simulations, and its model and agreement benches |
 | sizing/ | gm/ID tables of the kit's lv devices and one sizing script a block |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration and table writer of `make crossings` |
