@@ -225,3 +225,21 @@ def test_best_fit_picks_the_order_that_fits():
     growing = rational(FREQUENCY, {"gain": 1.0, "poles": np.array([TWO_PI * 2e9]), "zeros": np.array([])})
     with pytest.raises(FitError):
         fit_best(FREQUENCY, growing, [(1, 0)])
+
+
+# SEARCH DURING DATA
+def test_lowpass_reaches_one_time_constant():
+    from model.search_during_data import lowpass
+    volts = np.ones(2001)
+    volts[0] = 0.0
+    output = lowpass(volts, 10e-9, step_s=10e-12)
+    assert output[1000] == pytest.approx(1 - np.exp(-1), abs=2e-3)
+    assert output[200] < output[1000]
+
+
+def test_data_light_swings_about_the_average():
+    from model.search_during_data import data_light
+    time = np.arange(127) * 400e-12 + 1e-12
+    light = data_light(time, 0, swing_a=20e-6, average_a=10e-6)
+    assert set(np.round(light * 1e6, 6)) == {0.0, 20.0}
+    assert int(np.sum(light > 10e-6)) == 64

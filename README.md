@@ -18,10 +18,12 @@ off-chip offset capacitors.
 
 ## Results
 
-Every TIA and chain figure below comes from the extracted TIA (C-only extraction of
-`build/gds/tia.gds`) inside the schematic chain; blocks other than the TIA are not drawn. The
-figures are from the run of `.ci/run` on a clean clone of this project named under "Running it"
-(SIGNOFF OPEN for the receiver, SIGNOFF PASS for the TIA). Rows marked "project" are the
+The last column gives each figure's source. The transistor figures come from the extracted TIA
+(C-only extraction of `build/gds/tia.gds`) inside the schematic chain, since blocks other than the
+TIA are not drawn. The model rows come from the Python model (`doc/model.rst`), and the logic
+rows from the RTL in Icarus and the kit's stock OpenROAD flow. The figures are from the run of
+`.ci/run` on a clean clone of this project named above the table (SIGNOFF OPEN for the receiver,
+SIGNOFF PASS for the TIA). Rows marked "project" are the
 project's own rows in `signoff/receiver.toml`; the others are the specification's. Rows over the
 range run at 1.08 and 1.32 V and at -40 and 105 C at each corner, and the coverage and trim rows
 at the ends of the light range hold mismatch samples as stated. The sign-off command prints
