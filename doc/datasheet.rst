@@ -258,21 +258,23 @@ Each figure prints the run that made it at its foot, and is redrawn with the tab
 What is not verified
 --------------------
 
-The rows below are run in CI but not met. Their best figures and the attempts made stand in the
-pending list of the sign-off configuration.
+The rows below are run in CI but not met. Their best figures stand in the pending list of the
+sign-off configuration, and the records of three attempts each in doc/attempts.
 
 - The DAC covers the top of the light range with too little margin at slow_hot, -0.42 uA at mean
   less 3 sigma in CI. The input-referred offset sigma is about 2.5 uA at typ and slow_hot
-  against the plan's 2.0 uA (Input-referred offset, section Record).
+  against the plan's 2.0 uA (Input-referred offset, section Record). The row is recorded as out
+  of reach in the sign-off configuration.
 - One DAC step at the output reaches 7.23 mV with mismatch at fast_cold and 1.32 V in CI, against
-  the project's 6.5 mV. Nominal steps stay within 4.6 to 5.9 mV.
+  the project's 6.5 mV. Nominal steps stay within 4.6 to 5.9 mV. The row is recorded as out of
+  reach.
 - A search started while data are received lands 3 steps off at typ and 4 at slow_hot, against
-  one step (Mode changes, section Results). The specification runs the search with the light
-  held at its average, which the trim rows meet.
+  one step (Mode changes, sections Results and Search during data). Keep the light at its
+  average while the search runs, as the specification does. The row is not recorded as out of
+  reach, since a search of several microseconds could meet it.
 
-A row printed as "not run" has no figure in the run named above the table, either because its
-bench is not built yet or because that run left it out. The pending list names every part that is
-not built yet.
+A row printed as "not run" has no figure in the run named above the table, because that run left
+it out.
 
 The crossings of the ranges are run once, outside CI, by ``make crossings`` (Crossings of the
 ranges, section Results). Three figures miss there:

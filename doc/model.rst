@@ -125,7 +125,8 @@ The model figures come from one run of
 ``signoff sim signoff/receiver.toml model --corner typ,slow_hot,slow_cold,fast_cold`` at commit
 6e26408, and the agreement figures from one run of the same command with the agreement bench at
 commit 0d3a89e (the model's code is the same in both). Every block is the schematic but the TIA,
-which is its C-only extraction.
+which is its C-only extraction. The CI run on commit bcfae78 (a clean clone, the run of the
+README's results table) gave the same eyes, BERs and agreements at all four corners.
 
 .. list-table:: Model
    :header-rows: 1
@@ -251,4 +252,5 @@ Planted fault
 at w=80u in place of w=800u. Applied to a copy of the project, the model bench at slow_cold gave
 an eye of 2.5 mV (LA2 and LA3 at -13.0 and -13.4 dB), against 185.5 mV without it. In
 ``signoff run signoff/receiver.toml --only faults`` at commit 0d3a89e the patched copy missed
-model_eye at all four corners, with eyes from 2.5 to 6.4 mV.
+model_eye at all four corners, with eyes from 2.5 to 6.4 mV. The CI run on commit bcfae78
+caught it, with the other two planted faults of the receiver.

@@ -54,3 +54,19 @@ one step that we aim for. The comparator decides on the 5.5 ns low-pass of the o
 so short a window the PRBS7 pattern's local mean moves the decision. The specification runs the
 search with the light held at its average, so the data case is a limit of use; it stays open in
 signoff/pending as trim_during_data.
+
+Search during data
+------------------
+
+We ran the search during data on the model as well (``python3 -m model.search_during_data`` on
+the model bench's run folder, eight phases of the PRBS7 pattern, typ and slow_hot). With the
+comparator's 5.5 ns low-pass the search lands up to 7 steps away at typ and 8 at slow_hot,
+depending on where in the pattern its decisions fall. A majority of three decisions a bit, and
+low-passes of 20 to 200 ns, did not bring it within one step (doc/attempts).
+
+The mean of the output over whole pattern periods still follows the code, at 4.6 mV a step with
+data against 5.8 mV at the average light, and crosses zero 0.2 steps from the code trimmed
+without data at both corners. A search during data can therefore work, but only if each
+decision averages several periods of the pattern, which takes a search of several
+microseconds. The specification runs the search with the light held at its average, and the
+datasheet says so.
