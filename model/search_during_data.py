@@ -6,7 +6,7 @@ import numpy as np
 from measure.prbs import prbs7
 from model.bench import build
 from model.blocks import NODES, search
-from model.chain import receiver
+from model.chain import filtered, receiver
 from model.spice import parse_echoes, read_columns
 
 # SEARCH TIMING
@@ -25,13 +25,7 @@ CASES = [(5.5e-9, 1), (5.5e-9, 3), (20e-9, 1), (20e-9, 3), (50e-9, 1), (200e-9, 
 
 def lowpass(volts, tau_s, step_s=STEP_S):
     """First-order low-pass of a sampled waveform, starting at its first sample."""
-    weight = step_s / tau_s
-    output = np.empty_like(volts)
-    state = volts[0]
-    for i, value in enumerate(volts):
-        state += weight * (value - state)
-        output[i] = state
-    return output
+    return filtered(volts, step_s, {"gain": 1.0, "poles": [-1 / tau_s], "zeros": []})
 
 
 def data_light(time_s, phase_bits, swing_a=SWING_A, average_a=AVERAGE_A):
