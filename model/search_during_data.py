@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.prbs import prbs7
-from model.bench import build
+from model.bench import AVERAGE_A, SWING_A, UNIT_S, build
 from model.blocks import NODES, search
 from model.chain import filtered, receiver
 from model.spice import parse_echoes, read_columns
@@ -15,9 +15,6 @@ from model.spice import parse_echoes, read_columns
 CLOCK_S = 100e-9
 STEP_S = 20e-12
 SETTLE_S = 200e-9
-UNIT_S = 400e-12
-AVERAGE_A = 10e-6
-SWING_A = 20e-6
 DAC_STEP_A = 0.398e-6
 PHASES = range(0, 127, 16)
 CASES = [(5.5e-9, 1), (5.5e-9, 3), (20e-9, 1), (20e-9, 3), (50e-9, 1), (200e-9, 1)]
