@@ -7,7 +7,7 @@ ilight inp 0 dc 10u ac 1
 cphotodiode inp 0 200f
 cdummy inn 0 200f
 
-xtia inp inn inp inn tiap tian vdd 0 ibp_tia ibn_tia tia
+xtia inp inn inp inn tiap tian vdd 0 ibp_tia ibn_tia en tia
 
 .control
 save v(tiap) v(tian) v(inp) v(inn)

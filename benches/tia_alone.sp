@@ -19,7 +19,7 @@ cdummy inn 0 200f
 * TIA
 * The feedback pins are joined to the inputs as in cells/rx.sp. Its wiring comes from the extraction,
 * so the estimated wire loads of its nets are left out.
-xtia inp inn inp inn tiap tian vdd 0 ibp_tia ibn_tia tia
+xtia inp inn inp inn tiap tian vdd 0 ibp_tia ibn_tia en tia
 
 * DAC AT CODE 31
 rd5 d5 0 1k

@@ -15,7 +15,7 @@ VPN INN FBN dc 0 ac 0
 IPP 0 INP dc 0 ac 0
 IPN 0 INN dc 0 ac 0
 
-xtia inp inn fbp fbn tiap tian vdd 0 ibp_tia ibn_tia tia
+xtia inp inn fbp fbn tiap tian vdd 0 ibp_tia ibn_tia en tia
 
 .control
 save v(INP) v(INN) v(FBP) v(FBN) i(VPP) i(VPN)

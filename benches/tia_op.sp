@@ -15,7 +15,7 @@ cdummy inn 0 200f
 VPP inp fbp dc 0 ac 0.5
 VPN inn fbn dc 0 ac -0.5
 
-xtia inp inn fbp fbn tiap tian vdd 0 ibp_tia ibn_tia tia
+xtia inp inn fbp fbn tiap tian vdd 0 ibp_tia ibn_tia en tia
 
 .control
 op

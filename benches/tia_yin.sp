@@ -15,7 +15,7 @@ CFN fbn 0 1
 IDP 0 inp dc 0 ac 1
 IDN 0 inn dc 0 ac -1
 
-xtia inp inn fbp fbn tiap tian vdd 0 ibp_tia ibn_tia tia
+xtia inp inn fbp fbn tiap tian vdd 0 ibp_tia ibn_tia en tia
 
 .control
 save v(inp) v(inn)

@@ -5,7 +5,7 @@
 xbias VDD VSS EN ibp_tia ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac bias
 
 * TIA, FEEDBACK PINS JOINED TO THE INPUTS
-xtia INP INN INP INN tiap tian VDD VSS ibp_tia ibn_tia tia
+xtia INP INN INP INN tiap tian VDD VSS ibp_tia ibn_tia EN tia
 
 * OFFSET DAC
 * The code comes from the trim logic through kit cells, which also give the complements.

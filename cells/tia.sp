@@ -1,4 +1,4 @@
-.subckt tia INP INN FBP FBN OUTP OUTN VDD VSS IBP IBN
+.subckt tia INP INN FBP FBN OUTP OUTN VDD VSS IBP IBN EN
 
 * INPUT PAIR
 * Each side is four two-finger devices, the finger groups of the interdigitated layout.
@@ -12,7 +12,13 @@ XM2A OUTN INN S VSS sg13_lv_nmos w=9u l=0.2u ng=2
 XM2B OUTN INN S VSS sg13_lv_nmos w=9u l=0.2u ng=2
 XM2C OUTN INN S VSS sg13_lv_nmos w=9u l=0.2u ng=2
 XM2D OUTN INN S VSS sg13_lv_nmos w=9u l=0.2u ng=2
-XRS S VSS VSS rppd w=5u l=2.8u                          $ about 160 ohm, lifts the CM for the offset stage
+XRS S FOOT VSS rppd w=5u l=2.67u                        $ 153 ohm, with the switch the 160 ohm that lifts the CM for the offset stage
+
+* ENABLE SWITCH
+* EN low opens the self-biased path through R_D, the pair and R_S. The switch sits below R_S so that
+* its gate sees the whole supply, and it carries only common-mode current.
+XMENA FOOT EN VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8   $ 96 um in all for 6 ohm at typ, within 2 ohm of the cut in R_S at every corner
+XMENB FOOT EN VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8   $ one finger group in each half of the mirrored layout
 
 * FEEDBACK
 XRFP OUTP FBP VSS rppd w=1u l=6.4u                      $ 1.73 kohm at typ

@@ -21,7 +21,8 @@ DEVICES = [
     ("mirror",   "XMB",       None,        "pmos", "3u",   "0.13u", 1),
     ("feedback", "XRFP",      "XRFN",      "rppd", "1u",   "6.4u",  None),
     ("drain",    "XRDP",      "XRDN",      "rppd", "4u",   "10u",   None),
-    ("source",   "XRS",       None,        "rppd", "5u",   "2.8u",  None),
+    ("source",   "XRS",       None,        "rppd", "5u",   "2.67u", None),
+    ("switch",   "XMENA",     "XMENB",     "nmos", "48u",  "0.13u", 8),
     ("negcap",   "XNC.XMPA",  "XNC.XMNA",  "nmos", "10u",  "0.2u",  2),
     ("negcap",   "XNC.XMPB",  "XNC.XMNB",  "nmos", "10u",  "0.2u",  2),
     ("tail",     "XNC.XMTP",  "XNC.XMTN",  "nmos", "240u", "0.5u",  24),
@@ -45,7 +46,7 @@ GRID = 0.005
 VIA = 0.19
 TRACK = 0.2
 PITCH = 0.6
-SUPPLIES = ("VDD", "VSS", "S")
+SUPPLIES = ("VDD", "VSS", "S", "FOOT")
 
 # DEVICE TABLE
 
@@ -437,8 +438,19 @@ def build():
         for yv in (-reach, 0, reach):
             via(top, (x0 + x1) / 2, yv, "m1", "m2")
     common_x = pair.x0 + 1.0
+    foot_x = (v0 + v1) / 2
     track(top, "S", (s0 + s1) / 2 - 0.2, common_x + 0.3, 0, 0.4)
-    track(top, "VSS", (v0 + v1) / 2 - 0.2, (v0 + v1) / 2 + 0.2, 0, 0.4)
+    track(top, "FOOT", foot_x - 0.2, foot_x + 0.2, 0, 0.4)
+
+    # ENABLE SWITCH
+    # One finger group a half, in the free column over the source resistor, with its gate bar
+    # towards the axis and its sources running up into a row of taps.
+    switch = GROUP["switch"][0]
+    switch_x = (v0 + s1) / 2 - active_width(SIZE[switch]) / 2
+    enable = mos_row(half, [switch], nets([switch], "FOOT", "EN", "VSS"), switch_x, um(source_w) / 2 + 1.1,
+                     gate_side=-1, rail=0.8)
+    # The taps start at the active's edge rather than the row's, which keeps their implant 0.31 um from R_D's.
+    switch_tap_y = taps(half, "ptap1", enable.left, enable.x1, enable.top + 0.5, "VSS", gap=0.5, joined=True)
 
     # NEGCAP CAPACITOR AND TAIL DIODE ON THE AXIS
     # The capacitor takes the column beyond the negcap pair, and the diode sits under its centre.
@@ -463,7 +475,7 @@ def build():
 
     # NEGCAP TAILS
     # The tail row is centred on the core, and its rails span the wider of the two.
-    tail_y = max(pair.top, negcap.top, res.top, ntap_y + 0.5, island + 0.8) + 1.2
+    tail_y = max(pair.top, negcap.top, res.top, ntap_y + 0.5, switch_tap_y + 0.6, island + 0.8) + 1.2
     tail_names = interleave("tail")
     tail_width = active_width(SIZE[tail_names[0]])
     tail_x = (right - tail_width) / 2
@@ -523,8 +535,11 @@ def build():
     trunk("IBP", ibp_x, -loads.gates["IBP"], loads.gates["IBP"])
     trunk("IBN", ibn_x, -tail.gates["IBN"], tail.gates["IBN"])
     trunk("S", common_x, -pair.tracks["S"], pair.tracks["S"])
+    trunk("FOOT", foot_x, -enable.tracks["FOOT"], enable.tracks["FOOT"])
+    enable_x = (enable.left + enable.right) / 2
+    trunk("EN", enable_x, -enable.gates["EN"], enable.gates["EN"])
     dummy_x = (pair.right + negcap.left) / 2
-    for x in ((v0 + v1) / 2, dummy_x, xmd.x1 - 0.3, tap_x + 1.0):
+    for x in (enable.right - 0.3, dummy_x, xmd.x1 - 0.3, tap_x + 1.0):
         trunk("VSS", x, -ptap_y, ptap_y)
     wire(top)
 
@@ -552,6 +567,7 @@ def build():
     label(top, "VSS", "m2", tail.x0 + 0.5, ptap_y)
     label(top, "IBP", "m3", ibp_x, 0)
     label(top, "IBN", "m3", ibn_x, 0)
+    label(top, "EN", "m3", enable_x, 0)
     return top
 
 

@@ -84,13 +84,15 @@ in `doc/crossings.rst`.
 
 ![TIA layout](doc/tia_layout.png)
 
-The TIA with its negcap cell covers 2998 µm² (signoff/tia.toml). Its own configuration holds
-zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, the C-only extraction and the
-TIA's bandwidth alone against 1.8 GHz at the four corners (2.24, 1.86, 1.98 and 2.59 GHz at typ,
-slow_hot, slow_cold and fast_cold, from the same CI run). A planted layout fault
-(`tests/faults/negcap_gates_uncrossed.patch`) must fail its LVS. In the receiver the wires from
-the TIA to the DAC and the offset stage lie outside the layout and keep their estimates in
-`cells/rx.sp`.
+The TIA with its negcap cell covers 2992 µm² (signoff/tia.toml). The EN switch is one 48 um finger
+group in each half, with its own row of taps, in the free space above and below R_S, so it took no
+area, and the 0.13 um taken off R_S for its on-resistance narrowed the core a little. The TIA's
+own configuration holds zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, the
+C-only extraction and the TIA's bandwidth alone against 1.8 GHz at the four corners (2.24, 1.86,
+1.98 and 2.59 GHz at typ, slow_hot, slow_cold and fast_cold, from `signoff run signoff/tia.toml`
+on this layout). A planted layout fault (`tests/faults/negcap_gates_uncrossed.patch`) must fail
+its LVS. In the receiver the wires from the TIA to the DAC and the offset stage lie outside the
+layout and keep their estimates in `cells/rx.sp`.
 
 ## Running it
 
