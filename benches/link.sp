@@ -1,4 +1,4 @@
-* Link: power-up, trim at the average light, then PRBS7 at 2.5 Gb/s
+* Link: power-up, trim, then PRBS7 at 2.5 Gb/s, clean and then under a supply step
 .include cells/rx.sp
 .include benches/harness/trim_logic.inc
 .include benches/stimulus/link_prbs7.inc
@@ -9,17 +9,24 @@
 * allows. TRIM_CLK runs from 100 ns, so the logic sees clock edges while RST_N is low and leaves
 * the unknown state. The search starts at 1.4 us, and the last of the 20 rising edges, at 2.0 us,
 * ends it; the data follow from 2.1 us.
-vsupply vdd_source 0 pwl(0 0 200n {vdd})
+vsupply vdd_source 0 pwl(0 0 200n {vdd} 2212n {vdd} 2213n {vdd + supply_step} 2247n {vdd + supply_step} 2248n {vdd})
 venable en_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd})
 vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 20)
 
+* SUPPLY STEP
+* The clean pass of 254 bits ends at 2201.6 ns, and the stepped pass runs on to 2303.2 ns. The
+* supply steps by 50 mV with 1 ns edges at 2212 ns and returns at 2247 ns, which leaves 55 ns of
+* the pass for the recovery. The step goes inward so that the supply stays inside 1.08 to 1.32 V,
+* up from 1.08 and 1.2 V and down from 1.32 V.
+.param supply_step = {vdd < 1.26 ? 50m : -50m}
+
 .control
-* The step ceiling holds over the whole 2.2 us run. At typ a 100 ps ceiling gave a 210.4 mV eye
-* against 212.2 mV with 20 ps, in under a third of the time.
+* The 1 ns step ceiling holds over the whole 2.3 us run. At typ it gave the same eye, bit errors
+* and power as a 100 ps ceiling, which had given a 210.4 mV eye against 212.2 mV with 20 ps.
 save v(outp) v(outn) i(vsupply) v(vdd) v(trim_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 100p 2205n 0 1n
+tran 100p 2307n 0 1n
 
 * TRIM RESULT
 meas tran supply find v(vdd) at=2090n
@@ -37,6 +44,7 @@ echo "trim_code = $&code"
 echo "trim_done = $&trim_done"
 
 * POWER WHILE RECEIVING
+* The power is taken in the clean pass, before the supply step.
 let power = -i(vsupply) * v(vdd)
 meas tran power_w avg power from=2100n to=2200n
 let power_mw = power_w * 1000

@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from doc.results import ROOT, ResultsError, read_config, read_values
-from measure.eye import MeasurementError, eye, read_stimulus, read_wave
+from measure.eye import MeasurementError, eye, passes, read_stimulus, read_wave
 
 FIGURES = ("gain", "eye", "offset", "noise", "ber")
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 LINK_STIMULUS = ROOT / "benches/stimulus/link_prbs7.inc"
+LINK_PASS_BITS = 254
 BER_FLOOR = 1e-20
 
 
@@ -120,6 +121,8 @@ def gain_inputs(run, corners, config_rows, figures):
     return curves
 
 
+# The eye figure draws the clean pass, which the eye_opening row reads, and leaves out the pass
+# under the supply step.
 def eye_inputs(run, corners, config_rows, figures):
     if "typ" not in corner_figures(figures, "eye_opening"):
         raise PlotError(f"{run / 'spec/values.csv'} holds no eye_opening at typ")
@@ -129,6 +132,7 @@ def eye_inputs(run, corners, config_rows, figures):
         path = run / "spec/link" / corner / "link_out.txt"
         try:
             bits, start, unit = read_stimulus(LINK_STIMULUS)
+            bits, start = passes(bits, start, unit, LINK_PASS_BITS)[0]
             time, volts = read_wave(path)
             result = eye(time, volts, bits, start, unit)
         except (OSError, MeasurementError) as error:

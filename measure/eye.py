@@ -11,6 +11,7 @@ import numpy as np
 from measure.prbs import prbs7
 
 HEADER = re.compile(r"PRBS7 of (\d+) bits from ([\d.]+) ns at ([\d.]+) Gb/s")
+PREFIXES = ("", "step_")
 
 
 class MeasurementError(Exception):
@@ -68,10 +69,35 @@ def eye(time, volts, bits, start_s, unit_s, max_latency_s=2e-9, step_s=1e-12):
     return {"eye_mv": opening * 1e3, "bit_errors": int(errors), "latency_ps": latency * 1e12}
 
 
+def passes(bits, start_s, unit_s, pass_bits=None):
+    """Bits and start time of each pass, the clean one first.
+
+    Without a pass length the whole stimulus is one clean pass. With one, it must hold exactly a
+    clean pass and a stepped pass of that length, so that no bit goes unmeasured.
+    """
+    if pass_bits is None:
+        return [(bits, start_s)]
+    if pass_bits < 1 or len(bits) != len(PREFIXES) * pass_bits:
+        raise MeasurementError(f"the stimulus holds {len(bits)} bits, not {len(PREFIXES)} passes of {pass_bits}")
+    return [(bits[k * pass_bits:(k + 1) * pass_bits], start_s + k * pass_bits * unit_s)
+            for k in range(len(PREFIXES))]
+
+
+def pass_figures(time, volts, bits, start_s, unit_s, pass_bits=None, max_latency_s=2e-9):
+    """The eye of each pass at its own slicing phase, named with the pass's prefix."""
+    figures = {}
+    for prefix, (part, part_start) in zip(PREFIXES, passes(bits, start_s, unit_s, pass_bits)):
+        for name, value in eye(time, volts, part, part_start, unit_s, max_latency_s).items():
+            figures[prefix + name] = value
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stimulus", required=True, help="generated PRBS7 stimulus file")
     parser.add_argument("--wave", help="wrdata file of v(outp)-v(outn); default link_out.txt in $SIGNOFF_DIR")
+    parser.add_argument("--pass-bits", type=int,
+                        help="bits of each pass, when the stimulus holds a clean pass and then a stepped one")
     parser.add_argument("--max-latency-ns", type=float, default=2.0)
     args = parser.parse_args(argv)
 
@@ -79,7 +105,7 @@ def main(argv=None):
     try:
         bits, start, unit = read_stimulus(args.stimulus)
         time, volts = read_wave(wave)
-        result = eye(time, volts, bits, start, unit, args.max_latency_ns * 1e-9)
+        result = pass_figures(time, volts, bits, start, unit, args.pass_bits, args.max_latency_ns * 1e-9)
     except MeasurementError as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1

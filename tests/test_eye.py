@@ -4,12 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.eye import MeasurementError, eye, main, read_stimulus, read_wave
+from measure.eye import MeasurementError, eye, main, pass_figures, passes, read_stimulus, read_wave
 from measure.prbs import current_pwl, prbs7
 
 CASES = Path(__file__).parent / "cases"
 START_S = 100e-9
 UNIT_S = 400e-12
+PASS_BITS = 254
 
 
 def synthetic_wave(case, bits, step_s=5e-12):
@@ -28,6 +29,14 @@ def synthetic_wave(case, bits, step_s=5e-12):
     blend = 0.5 - 0.5 * np.cos(np.pi * fraction)
     volts = levels[index] * (1 - blend) + levels[following] * blend
     return time, volts
+
+
+def stepped_wave(case, bits):
+    """The clean pass as in case, then the stepped pass as in case["step"], joined between the passes."""
+    time, clean = synthetic_wave(case, bits)
+    _, stepped = synthetic_wave(case["step"], bits)
+    join = START_S + PASS_BITS * UNIT_S + case["latency_ps"] * 1e-12
+    return time, np.where(time < join, clean, stepped)
 
 
 @pytest.fixture(scope="module")
@@ -125,3 +134,72 @@ def test_command_prints_figures(tmp_path, capsys, cases):
     assert main(["--stimulus", str(CASES / "eye_stimulus.inc"), "--wave", str(wave)]) == 0
     printed = capsys.readouterr().out
     assert "eye_mv = 18" in printed and "bit_errors = 0" in printed
+    assert "step_" not in printed
+
+
+# STEPPED PASS
+
+def test_stepped_pass_has_its_own_eye_and_phase(cases):
+    case = cases["stepped"]
+    bits = np.array(prbs7(2 * PASS_BITS), dtype=bool)
+    time, volts = stepped_wave(case, bits)
+    result = pass_figures(time, volts, bits, START_S, UNIT_S, PASS_BITS)
+    assert result["eye_mv"] == pytest.approx(case["expect_eye_mv"], abs=2)
+    assert result["bit_errors"] == case["expect_errors"]
+    assert result["latency_ps"] == pytest.approx(case["latency_ps"], abs=5)
+    step = case["step"]
+    assert result["step_eye_mv"] == pytest.approx(step["expect_eye_mv"], abs=2)
+    assert result["step_bit_errors"] == step["expect_errors"]
+    assert result["step_latency_ps"] == pytest.approx(step["latency_ps"], abs=5)
+
+
+def test_stepped_pass_with_swapped_sign_fails_alone(cases):
+    case = cases["stepped_swapped_sign"]
+    bits = np.array(prbs7(2 * PASS_BITS), dtype=bool)
+    time, volts = stepped_wave(case, bits)
+    result = pass_figures(time, volts, bits, START_S, UNIT_S, PASS_BITS)
+    assert result["eye_mv"] == pytest.approx(case["expect_eye_mv"], abs=2)
+    assert result["bit_errors"] == 0
+    assert result["step_eye_mv"] < 0
+    assert result["step_bit_errors"] > 50
+
+
+def test_one_pass_without_a_pass_length(cases):
+    bits = np.array(prbs7(PASS_BITS), dtype=bool)
+    time, volts = synthetic_wave(cases["clean"], bits)
+    assert pass_figures(time, volts, bits, START_S, UNIT_S) == eye(time, volts, bits, START_S, UNIT_S)
+
+
+@pytest.mark.parametrize("count", [PASS_BITS, 2 * PASS_BITS - 1, 2 * PASS_BITS + 1])
+def test_stimulus_of_other_than_two_passes_fails(count):
+    with pytest.raises(MeasurementError):
+        passes(prbs7(count), START_S, UNIT_S, PASS_BITS)
+
+
+def test_command_on_a_short_stimulus_fails(tmp_path, capsys, cases):
+    bits = np.array(prbs7(2 * PASS_BITS), dtype=bool)
+    time, volts = stepped_wave(cases["stepped"], bits)
+    wave = tmp_path / "link_out.txt"
+    np.savetxt(wave, np.column_stack([time, volts]))
+    code = main(["--stimulus", str(CASES / "eye_stimulus.inc"), "--wave", str(wave), "--pass-bits", str(PASS_BITS)])
+    assert code != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_command_prints_both_passes(tmp_path, capsys, cases):
+    bits = np.array(prbs7(2 * PASS_BITS), dtype=bool)
+    time, volts = stepped_wave(cases["stepped"], bits)
+    wave = tmp_path / "link_out.txt"
+    np.savetxt(wave, np.column_stack([time, volts]))
+    stimulus = CASES / "eye_stimulus_two_passes.inc"
+    assert main(["--stimulus", str(stimulus), "--wave", str(wave), "--pass-bits", str(PASS_BITS)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "eye_mv = 180" in printed[0] and "bit_errors = 0" in printed
+    assert "step_eye_mv = 105" in printed[3] and "step_bit_errors = 0" in printed
+
+
+def test_garbled_wave_of_two_passes_fails(capsys):
+    stimulus = CASES / "eye_stimulus_two_passes.inc"
+    wave = CASES / "eye_two_passes_garbled.txt"
+    assert main(["--stimulus", str(stimulus), "--wave", str(wave), "--pass-bits", str(PASS_BITS)]) != 0
+    assert capsys.readouterr().out == ""

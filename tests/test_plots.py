@@ -1,10 +1,14 @@
+import json
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from doc.plots import PlotError, fold, main, read_ber_curve, read_columns, read_samples, smallest_corner
+import doc.plots
+from doc.plots import PlotError, eye_inputs, fold, main, read_ber_curve, read_columns, read_samples, smallest_corner
+from measure.prbs import prbs7
+from tests.test_eye import stepped_wave
 
 CASES = Path(__file__).parent / "cases"
 
@@ -98,3 +102,18 @@ def test_smallest_eye_in_both_orders(order):
     assert smallest_corner(figures, "eye_opening") == "slow_cold"
     with pytest.raises(PlotError):
         smallest_corner(figures, "model_eye")
+
+
+def test_eye_figure_draws_the_clean_pass_only(tmp_path, monkeypatch):
+    case = json.loads((CASES / "eye_cases.json").read_text())["stepped"]
+    bits = np.array(prbs7(508), dtype=bool)
+    time, volts = stepped_wave(case, bits)
+    folder = tmp_path / "run/spec/link/typ"
+    folder.mkdir(parents=True)
+    np.savetxt(folder / "link_out.txt", np.column_stack([time, volts]))
+    monkeypatch.setattr(doc.plots, "LINK_STIMULUS", CASES / "eye_stimulus_two_passes.inc")
+    figures = {"eye_opening": {"typ": [("typ", 180.0)]}}
+    eyes = eye_inputs(tmp_path / "run", ["typ"], [], figures)
+    _, _, count, start, _, result = eyes["typ"]
+    assert count == 254 and start == pytest.approx(100e-9)
+    assert result["eye_mv"] == pytest.approx(case["expect_eye_mv"], abs=2)
