@@ -166,28 +166,85 @@ TIA core (R_D, the input pair and R_S) has no switch.
 
 ## Trim logic
 
-`rtl/trim_sar.sv` has a self-checking bench and a reset test in Icarus (`rtl/tb/`), and
-`flow/run.py` takes it through the kit's stock OpenROAD flow. Both are command benches without
-corners in `signoff/receiver.toml`:
+`rtl/trim_sar.sv` runs the six-bit search. It has a self-checking bench and a reset test in
+Icarus (`rtl/tb/`), and `flow/run.py` takes it through the kit's stock OpenROAD flow. Both are
+command benches without corners in `signoff/receiver.toml`:
 
     signoff sim signoff/receiver.toml logic --out build/logic
-    signoff sim signoff/receiver.toml flow --out build/logic
+    signoff sim signoff/receiver.toml flow --out build/flow
 
-- The bench drives the search with a behavioural chain. The comparator fires on each falling
-  edge of TRIM_CLK and gives 1 while the offset exceeds the code times one 0.4 uA step. The
-  expected code leaves the residual within one step above zero, limited to 0 and 63, and each
-  trial code before it follows from that code.
-- It runs every code at six points within its step, offsets beyond both ends, repeated searches,
-  TRIM_EN held high, TRIM_EN falling or rising again during a search, RST_N during a search and
-  on a held code, and TRIM_EN rising from 5 ns before to 5 ns after a clock edge. It checks the
-  outputs at every rising edge, and that the code has been steady for half a clock whenever the
-  comparator fires. Each failed check is printed with its case.
-- TRIM_EN held high through RST_N starts one search after RST_N rises, since high TRIM_EN starts
-  a search. The bench holds the logic to that.
-- The reset test starts with every input unknown. RST_N falls while the clock is still unknown,
-  then the clock runs with TRIM_EN and CMP unknown and then toggling, RST_N rises and one search
-  runs on random decisions. An output bit seen unknown at any nanosecond after RST_N fell counts
-  in `unknown_outputs`.
+The ports are listed in the order that ngspice's d_cosim takes them, inputs first.
+
+| Port | Direction | Function |
+|---|---|---|
+| TRIM_CLK | in | 10 MHz; each rising edge decides one bit and sets the next trial |
+| RST_N | in | asynchronous reset: code 0, TRIM_DONE and CMP_EN low, restart wait cleared |
+| TRIM_EN | in | high starts one search once the restart wait has passed |
+| CMP | in | the comparator's latch, 1 when OUTP > OUTN |
+| EN | in | receiver enable, asynchronous to TRIM_CLK |
+| TRIM_DONE | out | high while the code is a finished one |
+| CMP_EN | out | high while a search is busy, gates the comparator's clock |
+| TRIM_CODE[5:0] | out | the current code |
+
+| Register | Bits | Function |
+|---|---|---|
+| en_first, en_synced | 1 + 1 | synchroniser of EN; the logic reads only en_synced |
+| wait_count, ready | 4 + 1 | restart wait of WAIT = 10 clocks after en_synced rises |
+| enable_sampled, enable_last | 1 + 1 | TRIM_EN's sampling register and its edge, gated by ready |
+| busy, bit_index | 1 + 3 | the search in progress and its trial bit; busy drives CMP_EN |
+| TRIM_CODE, TRIM_DONE | 6 + 1 | the outputs |
+| kept_code, kept_done | 6 + 1 | the last finished code, and whether one has finished since RST_N |
+
+We count edges below as rising edges of TRIM_CLK.
+
+- A search starts at edge s, the edge after the one that samples TRIM_EN high, by setting the
+  MSB trial. Edges s + 1 to s + 6 keep or clear bits 5 to 0, and edge s + 6 raises TRIM_DONE and
+  stores the code in kept_code. CMP_EN is high from edge s to edge s + 6, over the six falling
+  edges at which the comparator fires.
+- In the receiver the comparator's clock is EN and CMP_EN and the inverted TRIM_CLK. CMP_EN is a
+  register that changes only on rising edges, while the inverted clock is low, so the gated
+  clock has no glitch. The comparator rests in reset between searches and with EN low.
+- EN passes two registers. If edge e is the first to sample EN high, en_synced rises at e + 1
+  and ready at e + 11, ten clocks later. TRIM_EN counts only while ready is high, so the earliest
+  MSB trial is at edge e + 12, 1.2 to 1.3 us after EN rises. A TRIM_EN pulse that only edges
+  before e + 11 sample does nothing, and a TRIM_EN held high starts one search at e + 12.
+- If edge a is the first to sample EN low, the abort takes effect at edge a + 2. The code
+  returns to kept_code, TRIM_DONE to kept_done, CMP_EN falls and ready is cleared, so the next
+  search waits again after EN returns. With no search finished since RST_N the code returns to 0
+  with TRIM_DONE low. EN falling on a held code changes nothing.
+- A search whose LSB edge s + 6 comes before edge a + 2 finishes and becomes the kept code. Its
+  decisions after EN fell repeat the latch's last one, since the comparator does not fire with
+  EN low. EN falling between edges s + 4 and s + 5.5 can therefore leave bits 1 and 0 on a held
+  decision, up to 3 steps off, with TRIM_DONE high.
+- TRIM_EN held high through RST_N starts one search once the restart wait after RST_N has passed,
+  since a high TRIM_EN starts a search. The bench holds the logic to that.
+
+The bench and the reset test:
+
+- The bench drives the search with a behavioural chain. The comparator fires on a falling edge of
+  TRIM_CLK only with EN and CMP_EN high, as the receiver gates its clock, and its latch holds CMP
+  otherwise. It gives 1 while the offset exceeds the code times one 0.4 uA step. The expected code
+  leaves the residual within one step above zero, limited to 0 and 63, and each trial code before
+  it follows from that code.
+- It runs with EN high every code at six points within its step, offsets beyond both ends,
+  repeated searches, TRIM_EN held high, TRIM_EN falling or rising again during a search, RST_N
+  during a search and on a held code, and TRIM_EN rising from 5 ns before to 5 ns after a clock
+  edge. Each first search after RST_N waits for the restart.
+- The cases with EN are EN falling 30 and 70 ns before each edge s to s + 7 of a search, after a
+  finished search and after RST_N, EN falling on a held code, TRIM_EN pulsed while EN is low,
+  TRIM_EN held high through an abort, and TRIM_EN rising 1, 5, 9, 10, 11 and 12 periods after EN,
+  held high or as a one-period pulse. EN also toggles within a period, low for 30 ns between
+  edges during a search, low for 40 ns over an edge, and high for 30 ns while EN is low.
+- It checks the code, TRIM_DONE and CMP_EN at every rising edge of each case. At every rising
+  edge CMP_EN must be known, never high with TRIM_DONE, and low once three edges have sampled EN
+  low. It also checks that the outputs move only on rising edges and that the code has been
+  steady for half a clock whenever the comparator fires. Each failed check is printed with its
+  case.
+- The reset test starts with every input unknown, EN too. RST_N falls while the clock is still
+  unknown, then the clock runs with TRIM_EN, EN and CMP unknown and then toggling. RST_N rises,
+  EN rises 230 ns later, and one search runs on random decisions after the restart wait. An
+  output bit seen unknown at any nanosecond after RST_N fell, CMP_EN among them, counts in
+  `unknown_outputs`.
 - `flow/run.py` runs the flow for ihp-sg13g2 with `flow/config.mk` and `flow/trim_sar.sdc` in
   `orfs/` under the run folder, with both Liberty corners and a 5 % derate. It reads each corner's
   setup and hold paths after routing and extraction (`6_corner_checks.rpt`, written by
@@ -198,21 +255,23 @@ corners in `signoff/receiver.toml`:
 |---|---|---|
 | TRIM_CLK | 100 ns period, 100 ps edges | 10 MHz from the bench |
 | CMP | 0 to 20 ns after the falling edge | the comparator fires on the falling edge and its latch holds CMP |
-| TRIM_EN, RST_N | at most 10 ns to the registers, no hold check | asynchronous, and TRIM_EN has its own sampling register |
-| TRIM_CODE, TRIM_DONE | valid 2 ns after the rising edge, 20 fF load | the chain settles over the rest of the half clock before the comparator fires |
+| TRIM_EN, EN, RST_N | at most 10 ns to the registers, no hold check | asynchronous; TRIM_EN has its own sampling register and EN its synchroniser |
+| TRIM_CODE, TRIM_DONE, CMP_EN | valid 2 ns after the rising edge, 20 fF load | the chain settles over the rest of the half clock before the comparator fires, and CMP_EN gates its clock |
 | every path | derate 0.95 early and 1.05 late | the specification's 5 % derate |
 
 | Row | Limit | Figure | CPU time of one run |
 |---|---|---|---|
-| logic.failures | 0 | 0 of 11791 checks in 416 cases, and the reset test | 5 s |
+| logic.failures | 0 | 0 of 26725 checks in 455 cases, and the reset test | 2 s |
 | logic.unknown_outputs | 0 | 0 | |
-| flow.slack_slow_ns | ≥ 0 | 0.321 (hold; setup 1.100) | 140 s |
-| flow.slack_fast_ns | ≥ 0 | 0.133 (hold; setup 1.608) | |
+| flow.slack_slow_ns | ≥ 0 | 0.297 (hold; setup 1.023) | 158 s |
+| flow.slack_fast_ns | ≥ 0 | 0.124 (hold; setup 1.579) | |
 | flow.violations | 0 | 0 (DRC 0, antenna nets 0) | |
 
-The figures come from one run of each bench with `signoff sim` as above. The planted fault
-`tests/faults/trim_kept_bit_inverted.patch` inverts the test of CMP, and the bench then counts
-4204 failures.
+The figures come from one run of each bench with `signoff sim` as above. Synthesis gives 141 cells
+of 2355 µm², 27 of them registers. The worst hold path at both corners runs
+between the two registers of the EN synchroniser, and the worst setup path ends at a TRIM_CODE
+output. The planted fault `tests/faults/trim_kept_bit_inverted.patch` inverts the test of CMP, and
+the bench then counts 4972 failures.
 
 ## Design notes
 
