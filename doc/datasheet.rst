@@ -159,7 +159,8 @@ The DAC code must be found once after power-up, with the light held at its avera
    holds over the whole range.
 #. At least 1 us after EN, with the light at its average, TRIM_EN rises.
 #. The logic samples TRIM_EN on a rising edge of TRIM_CLK and starts the search on the next
-   rising edge with the MSB trial.
+   rising edge with the MSB trial, but no earlier than the twelfth rising edge after the first
+   one that samples EN high.
 #. Each rising edge sets one trial bit. The comparator decides on the falling edge 50 ns later,
    and the next rising edge keeps or clears the bit.
 #. TRIM_DONE rises six clocks after the start, 0.7 to 0.8 us after TRIM_EN at 10 MHz. The code

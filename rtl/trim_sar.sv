@@ -22,6 +22,7 @@ module trim_sar (
     logic       enable_last;
     logic       busy;
     logic [2:0] bit_index;
+    logic [1:0] commit_wait;
     logic [5:0] decided;
     logic [5:0] kept_code;
     logic       kept_done;
@@ -70,6 +71,7 @@ module trim_sar (
             enable_last    <= 1'b0;
             busy           <= 1'b0;
             bit_index      <= 3'd5;
+            commit_wait    <= 2'd0;
             kept_code      <= 6'd0;
             kept_done      <= 1'b0;
             TRIM_DONE      <= 1'b0;
@@ -80,28 +82,42 @@ module trim_sar (
 
             // ABORT TO THE LAST FINISHED CODE
             if (!en_synced) begin
-                busy      <= 1'b0;
-                TRIM_DONE <= kept_done;
-                TRIM_CODE <= kept_code;
+                busy        <= 1'b0;
+                commit_wait <= 2'd0;
+                TRIM_DONE   <= kept_done;
+                TRIM_CODE   <= kept_code;
 
             // START FROM THE MSB TRIAL
+            // A start while a result waits for its commit drops that result, as a start during a
+            // search drops the search.
             end else if (start) begin
-                busy      <= 1'b1;
-                bit_index <= 3'd5;
-                TRIM_DONE <= 1'b0;
-                TRIM_CODE <= 6'b100000;
+                busy        <= 1'b1;
+                commit_wait <= 2'd0;
+                bit_index   <= 3'd5;
+                TRIM_DONE   <= 1'b0;
+                TRIM_CODE   <= 6'b100000;
 
             // KEEP OR CLEAR, THEN NEXT TRIAL
             end else if (busy) begin
                 TRIM_CODE <= decided;
                 if (bit_index == 3'd0) begin
-                    busy      <= 1'b0;
-                    kept_code <= decided;
-                    kept_done <= 1'b1;
-                    TRIM_DONE <= 1'b1;
+                    busy        <= 1'b0;
+                    commit_wait <= 2'd2;
                 end else begin
                     TRIM_CODE[bit_index - 3'd1] <= 1'b1;
                     bit_index <= bit_index - 3'd1;
+                end
+
+            // COMMIT TWO EDGES AFTER THE LSB
+            // EN stops the comparator at once but reaches the abort two edges after it is sampled.
+            // The result therefore waits two edges, so that EN sampled low at the LSB edge or
+            // earlier aborts the search before its code is kept.
+            end else if (commit_wait != 2'd0) begin
+                commit_wait <= commit_wait - 2'd1;
+                if (commit_wait == 2'd1) begin
+                    kept_code <= TRIM_CODE;
+                    kept_done <= 1'b1;
+                    TRIM_DONE <= 1'b1;
                 end
             end
         end

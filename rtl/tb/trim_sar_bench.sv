@@ -11,6 +11,7 @@ module trim_sar_bench (
     localparam int  STEP_NA    = 400;    // one DAC step at the input
     localparam int  SYNC       = 2;      // registers of the EN synchroniser
     localparam int  WAIT       = 10;     // clocks from the synchronised EN to the first sampled TRIM_EN
+    localparam int  COMMIT     = 8;      // edges from the MSB trial to TRIM_DONE
 
     logic       clock           = 1'b0;
     logic       reset_n         = 1'b0;
@@ -101,6 +102,18 @@ module trim_sar_bench (
     // CMP_EN is known, never high with TRIM_DONE, and low once SYNC + 1 edges have sampled EN low.
     int low_edges = 0;
 
+    // FINISHED CODES AT EVERY RISING EDGE
+    // A code shown with TRIM_DONE high that differs from the last such code is a new result. It
+    // may appear only at the second edge after CMP_EN fell, when CMP_EN has been low at three
+    // edges, and only from a search whose comparator fired at every decision.
+    logic [5:0] finished_code    = 6'd0;
+    bit         dead_decision    = 1'b0;
+    int         cmp_en_low_edges = 0;
+
+    always @(negedge clock)
+        if (reset_n === 1'b1 && cmp_en === 1'b1 && receiver_enable !== 1'b1)
+            dead_decision = 1'b1;
+
     always @(posedge clock) begin
         low_edges = receiver_enable === 1'b1 ? 0 : low_edges + 1;
         #1;
@@ -109,6 +122,18 @@ module trim_sar_bench (
             check(current, !(cmp_en === 1'b1 && done === 1'b1), "CMP_EN is high with TRIM_DONE");
             if (low_edges > SYNC)
                 check(current, cmp_en === 1'b0, "CMP_EN is high after the abort");
+
+            cmp_en_low_edges = cmp_en === 1'b1 ? 0 : cmp_en_low_edges + 1;
+
+            // A search starts where CMP_EN is high with the MSB trial alone
+            if (cmp_en === 1'b1 && code === 6'b100000)
+                dead_decision = 1'b0;
+            if (done === 1'b1 && code !== finished_code) begin
+                check(current, cmp_en_low_edges == 3,
+                      "a new code was marked finished other than two edges after CMP_EN fell");
+                check(current, !dead_decision, "a code decided with EN low was marked finished");
+                finished_code = code;
+            end
         end
     end
 
@@ -179,6 +204,11 @@ module trim_sar_bench (
         expect_at(name, k, want_code, 1'b0, 1'b1);
     endtask
 
+    // The result shows from the LSB edge with TRIM_DONE low until the commit
+    task automatic expect_pending(input string name, input int k, input logic [5:0] want_code);
+        expect_at(name, k, want_code, 1'b0, 1'b0);
+    endtask
+
     task automatic expect_held(input string name, input int first, input int last);
         for (int k = first; k <= last; k++)
             expect_at(name, k, held_code, held_done, 1'b0);
@@ -189,7 +219,9 @@ module trim_sar_bench (
         final_value = final_code(offset);
         for (int j = 0; j < 6; j++)
             expect_trial(name, start + j, trial_code(final_value, j));
-        expect_at(name, start + 6, 6'(final_value), 1'b1, 1'b0);
+        for (int k = start + 6; k < start + COMMIT; k++)
+            expect_pending(name, k, 6'(final_value));
+        expect_at(name, start + COMMIT, 6'(final_value), 1'b1, 1'b0);
         held_code = 6'(final_value);
         held_done = 1'b1;
     endtask
@@ -236,7 +268,7 @@ module trim_sar_bench (
         int k;
         start_case(name, offset, k);
         expect_search(name, k + 1, offset);
-        end_case(name, k + 7, k + 7);
+        end_case(name, k + COMMIT + 1, k + COMMIT + 1);
     endtask
 
     task automatic assert_reset(input string name);
@@ -284,12 +316,13 @@ module trim_sar_bench (
         end
         expect_held(name, k + 7, earliest_start - 1);
         expect_search(name, earliest_start, offset);
-        end_case(name, earliest_start + 6, earliest_start + 12);
+        end_case(name, earliest_start + COMMIT, earliest_start + COMMIT + 6);
     endtask
 
     // EN falls lead ns before edge start + bits, the first edge that samples it low, and the abort
-    // takes effect SYNC edges later. A search that reaches its LSB edge before then finishes. With
-    // a glitch, EN returns after glitch ns, before the next falling edge, and no decision is lost.
+    // takes effect SYNC edges later. The result is kept only if the commit at edge start + COMMIT
+    // comes before the abort, which needs EN high at the LSB edge and so at every decision. With a
+    // glitch, EN returns after glitch ns, before the next falling edge, and no decision is lost.
     // TRIM_EN held high through it starts one fresh search once the restart wait has passed.
     task automatic abort_search(input string name, input int offset, input int bits, input real lead,
                                 input real glitch, input bit hold_enable);
@@ -326,10 +359,12 @@ module trim_sar_bench (
             end
             for (int m = start; m < low_edge + SYNC + 3; m++) begin
                 wait_until(edge_time(m));
-                if (m >= low_edge + SYNC || m - start > 6)
+                if (m >= low_edge + SYNC || m - start > COMMIT)
                     expect_held(name, m, m);
                 else if (m - start < 6)
                     expect_trial(name, m, search_code(final_value, made, held, m - start));
+                else if (m - start < COMMIT)
+                    expect_pending(name, m, search_code(final_value, made, held, 6));
                 else begin
                     held_code = search_code(final_value, made, held, 6);
                     held_done = 1'b1;
@@ -345,8 +380,62 @@ module trim_sar_bench (
         if (hold_enable) begin
             expect_held(name, next_edge(), earliest_start - 1);
             expect_search(name, earliest_start, offset);
-            end_case(name, earliest_start + 6, earliest_start + 7);
+            end_case(name, earliest_start + COMMIT, earliest_start + COMMIT + 1);
         end
+    endtask
+
+    // TRIM_EN falls and rises again during a search, and a fresh search starts from the top bit
+    // at edge k + 6 + late, where edge k sampled the first rise. With late 2 and 3 that edge lies
+    // in the commit window, and the first search's result is dropped. With abort, EN falls 30 ns
+    // before the fresh search's edge 3, and the code returns to the one finished before the case.
+    task automatic restart_search(input string name, input int late, input bit abort);
+        int k;
+        int restart;
+        int back;
+        int previous;
+        int offset;
+        bit held;
+        previous = 21000;
+        offset = abort ? 10100 : 6100;
+        start_case(name, previous, k);
+        restart = k + 6 + late;
+        fork
+            begin
+                wait_until(edge_time(k + 3 + late) - 30.0);
+                trim_enable = 1'b0;
+                wait_until(edge_time(restart - 1) - 30.0);
+                trim_enable = 1'b1;
+                offset_na = offset;
+                if (abort) begin
+                    wait_until(edge_time(restart + 3) - 30.0);
+                    held = cmp;
+                    receiver_enable = 1'b0;
+                    trim_enable = 1'b0;
+                end
+            end
+            begin
+                for (int j = 0; j < 5 + late; j++)
+                    if (j < 6)
+                        expect_trial(name, k + 1 + j, trial_code(final_code(previous), j));
+                    else
+                        expect_pending(name, k + 1 + j, 6'(final_code(previous)));
+                if (abort)
+                    for (int j = 0; j < 3; j++)
+                        expect_trial(name, restart + j, trial_code(final_code(offset), j));
+                else
+                    expect_search(name, restart, offset);
+            end
+        join
+
+        if (!abort) begin
+            end_case(name, restart + COMMIT, restart + COMMIT + 1);
+            return;
+        end
+        for (int j = 3; j < 3 + SYNC; j++)
+            expect_trial(name, restart + j, search_code(final_code(offset), 3, held, j));
+        expect_held(name, restart + 3 + SYNC, restart + 5 + SYNC);
+        raise_enable(back);
+        expect_held(name, back, back + 2);
     endtask
 
     // TRIM_EN rises delay periods after EN, 30 ns before edge back + delay, and falls one period
@@ -374,15 +463,15 @@ module trim_sar_bench (
         if (start < earliest_start)
             start = pulse ? -1 : earliest_start;
         if (start < 0) begin
-            expect_held(name, back, earliest_start + 8);
+            expect_held(name, back, earliest_start + COMMIT + 2);
             return;
         end
         expect_held(name, back, start - 1);
         expect_search(name, start, offset);
         if (pulse)
-            expect_held(name, start + 7, start + 9);
+            expect_held(name, start + COMMIT + 1, start + COMMIT + 3);
         else
-            end_case(name, start + 7, start + 7);
+            end_case(name, start + COMMIT + 1, start + COMMIT + 1);
     endtask
 
     // CASES
@@ -428,7 +517,7 @@ module trim_sar_bench (
         name = "TRIM_EN held high";
         start_case(name, 9900, k);
         expect_search(name, k + 1, 9900);
-        for (int n = k + 7; n < k + 40; n++) begin
+        for (int n = k + COMMIT + 1; n < k + 40; n++) begin
             wait_until(edge_time(n) - 30.0);
             offset_na = (n % 2) ? 0 : 30000;
             expect_held(name, n, n);
@@ -445,34 +534,19 @@ module trim_sar_bench (
             end
             begin
                 expect_search(name, k + 1, 13333);
-                expect_held(name, k + 7, k + 9);
+                expect_held(name, k + COMMIT + 1, k + COMMIT + 3);
             end
         join
 
-        // TRIM_EN falls and rises during a search: a fresh search starts from the top bit. The
-        // second rise is sampled at edge k + 5 in the first case and at edge k + 6, the first
-        // search's last decision, in the second.
-        for (int late = 0; late < 2; late++) begin
-            name = late ? "TRIM_EN again at the last decision" : "TRIM_EN again during a search";
-            previous = 21000;
-            offset = 6100;
-            start_case(name, previous, k);
-            fork
-                begin
-                    wait_until(edge_time(k + 3 + late) - 30.0);
-                    trim_enable = 1'b0;
-                    wait_until(edge_time(k + 5 + late) - 30.0);
-                    trim_enable = 1'b1;
-                    offset_na = offset;
-                end
-                begin
-                    for (int j = 0; j < 5 + late; j++)
-                        expect_trial(name, k + 1 + j, trial_code(final_code(previous), j));
-                    expect_search(name, k + 6 + late, offset);
-                end
-            join
-            end_case(name, k + 12 + late, k + 13 + late);
-        end
+        // TRIM_EN falls and rises again during a search, at the last decision and at both edges of
+        // the commit window, then EN aborts the fresh search after each of the last three
+        restart_search("TRIM_EN again during a search", 0, 1'b0);
+        restart_search("TRIM_EN again at the last decision", 1, 1'b0);
+        restart_search("TRIM_EN again one edge after the last decision", 2, 1'b0);
+        restart_search("TRIM_EN again at the commit edge", 3, 1'b0);
+        restart_search("EN falls after a restart at the last decision", 1, 1'b1);
+        restart_search("EN falls after a restart one edge after the last decision", 2, 1'b1);
+        restart_search("EN falls after a restart at the commit edge", 3, 1'b1);
 
         // RST_N during a search, with TRIM_EN low by the time it rises and with TRIM_EN held high
         reset_during_search("RST_N during a search", 17777, 1'b0);
@@ -511,7 +585,7 @@ module trim_sar_bench (
                 end
             join
             expect_search(name, start, offset);
-            end_case(name, start + 7, start + 9);
+            end_case(name, start + COMMIT + 1, start + COMMIT + 3);
         end
 
         // EN falls during the first searches after RST_N: the code returns to 0 with TRIM_DONE low
@@ -521,13 +595,28 @@ module trim_sar_bench (
 
         // EN falls during a search at each bit, 30 ns before a rising edge and 70 ns before it,
         // ahead of the falling edge at which the comparator would fire. The code returns to the last
-        // finished one, with TRIM_DONE high, unless the LSB edge comes before the abort.
+        // finished one, with TRIM_DONE high, unless the commit comes before the abort.
         search("finished code before EN falls", 22300);
         for (int bits = 0; bits <= 7; bits++) begin
             abort_search($sformatf("EN falls 30 ns before edge %0d of a search", bits),
                          (9 + 6 * bits) * STEP_NA + 250, bits, 30.0, 0.0, 1'b0);
             abort_search($sformatf("EN falls 70 ns before edge %0d of a search", bits),
                          (60 - 7 * bits) * STEP_NA + 50, bits, 70.0, 0.0, 1'b0);
+        end
+
+        // EN falls 2 ns before and 2 ns after every half period from 4 to 8 periods into a search.
+        // Sampled low at the LSB edge or earlier, it drops the result and the code returns to the
+        // last finished one. Falling later, it comes after the last decision, and the result is
+        // kept at edge 8. The comparator's latch settles 1 ns after its falling edge, so EN keeps
+        // 2 ns away from the edges.
+        search("finished code before EN falls late in a search", 23500);
+        for (int half = 8; half <= 16; half++) begin
+            abort_search($sformatf("EN falls 2 ns before %0.1f periods into a search", half / 2.0),
+                         (3 + 7 * (half - 8)) * STEP_NA + 150, (half + 1) / 2,
+                         half % 2 ? 52.0 : 2.0, 0.0, 1'b0);
+            abort_search($sformatf("EN falls 2 ns after %0.1f periods into a search", half / 2.0),
+                         (6 + 7 * (half - 8)) * STEP_NA + 350, half / 2 + 1,
+                         half % 2 ? 48.0 : 98.0, 0.0, 1'b0);
         end
 
         // TRIM_EN held high through EN low: the search aborts and a fresh one follows the wait
@@ -557,7 +646,7 @@ module trim_sar_bench (
             expect_held(name, m + 6, m + 16);
         join
         raise_enable(k);
-        expect_held(name, k, earliest_start + 8);
+        expect_held(name, k, earliest_start + COMMIT + 2);
 
         // TRIM_EN soon after EN rises: no search before the wait ends, and one after it if held
         foreach (delays_held[i])
@@ -581,7 +670,7 @@ module trim_sar_bench (
             end
             expect_search(name, k + 1, 15500);
         join
-        end_case(name, k + 7, k + 9);
+        end_case(name, k + COMMIT + 1, k + COMMIT + 3);
 
         // EN low for 40 ns over a rising edge: that edge samples it, the search aborts and a held
         // TRIM_EN starts one search after a fresh wait
@@ -603,9 +692,9 @@ module trim_sar_bench (
                 receiver_enable = 1'b1;
                 #40 receiver_enable = 1'b0;
             end
-            expect_held(name, m, m + 8 + SYNC + WAIT + 6);
+            expect_held(name, m, m + 8 + SYNC + WAIT + COMMIT);
         join
-        wait_until(edge_time(m + 8 + SYNC + WAIT + 7) - 30.0);
+        wait_until(edge_time(m + 8 + SYNC + WAIT + COMMIT + 1) - 30.0);
         trim_enable = 1'b0;
         raise_enable(k);
         search("search after EN returns", 19900);

@@ -151,18 +151,23 @@ cells.
 2. EN and RST_N rise. Every core and tail restarts within 1 us of EN (at most 0.22 us in the
    restart row over the whole range), and the DAC settles within 0.65 us at slow_hot.
 3. With the light held at its average, TRIM_EN rises at least 1 us after EN. The logic samples
-   TRIM_EN into one register on a TRIM_CLK edge and starts one edge later, so a search begins
-   two clock edges after TRIM_EN.
+   TRIM_EN into one register on a rising edge of TRIM_CLK and sets the MSB trial one edge later,
+   on the second edge after TRIM_EN rises. It takes TRIM_EN only once EN has passed its
+   synchroniser and a wait of ten clocks, so the MSB trial comes no earlier than edge e + 12,
+   where edge e is the first rising edge that samples EN high.
 4. Each rising edge of TRIM_CLK sets one trial bit, the comparator decides on the falling edge,
-   and TRIM_DONE rises six clocks after the start. The code is held until the next TRIM_EN edge
-   or RST_N.
+   and the sixth edge after the MSB trial decides the LSB. Two edges later, eight edges after the
+   MSB trial, the code becomes the finished one and TRIM_DONE rises. The code is held until the
+   next TRIM_EN edge or RST_N.
 
-In the trim and link benches the supply ramps in 200 ns, EN rises at 250 ns, TRIM_EN at 1.25 us,
-and the search runs from 1.4 to 2.0 us. A search started while data are received does not land
-within one step of a search on the average light (trim_during_data, listed in
-`signoff/pending`). With EN low the receiver still draws 0.9 to 2.1 mA over the corners and the
-range (startup bench, supply_off_ua). EN turns off the bias and every tail, but the self-biased
-TIA core (R_D, the input pair and R_S) has no switch.
+With TRIM_EN high before edge e + 11, the search starts at edge e + 12, 1.2 to 1.3 us after EN
+at 10 MHz, and TRIM_DONE rises at edge e + 20, 2.0 to 2.1 us after EN. A later TRIM_EN starts
+the search on the second edge after it rises, and TRIM_DONE rises on the tenth, 0.9 to 1.0 us
+after TRIM_EN. A search started while data are received does not land within one step of a
+search on the average light (trim_during_data, listed in `signoff/pending`). With EN low the
+receiver still draws 0.9 to 2.1 mA over the corners and the range (startup bench,
+supply_off_ua). EN turns off the bias and every tail, but the self-biased TIA core (R_D, the input
+pair and R_S) has no switch.
 
 ## Trim logic
 
@@ -192,15 +197,18 @@ The ports are listed in the order that ngspice's d_cosim takes them, inputs firs
 | wait_count, ready | 4 + 1 | restart wait of WAIT = 10 clocks after en_synced rises |
 | enable_sampled, enable_last | 1 + 1 | TRIM_EN's sampling register and its edge, gated by ready |
 | busy, bit_index | 1 + 3 | the search in progress and its trial bit; busy drives CMP_EN |
+| commit_wait | 2 | edges left from the LSB decision to the commit of the result |
 | TRIM_CODE, TRIM_DONE | 6 + 1 | the outputs |
 | kept_code, kept_done | 6 + 1 | the last finished code, and whether one has finished since RST_N |
 
 We count edges below as rising edges of TRIM_CLK.
 
 - A search starts at edge s, the edge after the one that samples TRIM_EN high, by setting the
-  MSB trial. Edges s + 1 to s + 6 keep or clear bits 5 to 0, and edge s + 6 raises TRIM_DONE and
-  stores the code in kept_code. CMP_EN is high from edge s to edge s + 6, over the six falling
-  edges at which the comparator fires.
+  MSB trial. Edges s + 1 to s + 6 keep or clear bits 5 to 0, so TRIM_CODE shows the result from
+  edge s + 6. CMP_EN is high from edge s to edge s + 6, over the six falling edges at which the
+  comparator fires.
+- Edge s + 8 commits the result. It becomes kept_code, kept_done is set and TRIM_DONE rises. A
+  search thus takes eight clocks from the MSB trial to TRIM_DONE, the plan's budget.
 - In the receiver the comparator's clock is EN and CMP_EN and the inverted TRIM_CLK. CMP_EN is a
   register that changes only on rising edges, while the inverted clock is low, so the gated
   clock has no glitch. The comparator rests in reset between searches and with EN low.
@@ -209,15 +217,29 @@ We count edges below as rising edges of TRIM_CLK.
   MSB trial is at edge e + 12, 1.2 to 1.3 us after EN rises. A TRIM_EN pulse that only edges
   before e + 11 sample does nothing, and a TRIM_EN held high starts one search at e + 12.
 - If edge a is the first to sample EN low, the abort takes effect at edge a + 2. The code
-  returns to kept_code, TRIM_DONE to kept_done, CMP_EN falls and ready is cleared, so the next
-  search waits again after EN returns. With no search finished since RST_N the code returns to 0
-  with TRIM_DONE low. EN falling on a held code changes nothing.
-- A search whose LSB edge s + 6 comes before edge a + 2 finishes and becomes the kept code. Its
-  decisions after EN fell repeat the latch's last one, since the comparator does not fire with
-  EN low. EN falling between edges s + 4 and s + 5.5 can therefore leave bits 1 and 0 on a held
-  decision, up to 3 steps off, with TRIM_DONE high.
+  returns to kept_code, TRIM_DONE to kept_done, CMP_EN falls, a result waiting for its commit is
+  dropped, and ready is cleared, so the next search waits again after EN returns. With no search
+  finished since RST_N the code returns to 0 with TRIM_DONE low. EN falling on a held code
+  changes nothing.
+- The commit waits two edges because EN stops the comparator at once but reaches the abort only
+  at a + 2. A result is kept only if the abort comes after edge s + 8, that is, if EN was still
+  sampled high at the LSB edge s + 6 and so was high at every falling edge of the search. EN
+  falling before edge s + 6 therefore drops the result, and a code decided on a stopped
+  comparator is never marked finished. EN falling after edge s + 6 comes after the last
+  decision, and the result committed at s + 8 stays when the abort follows at s + 9 or s + 10.
+- A TRIM_EN edge that starts a search at s + 7 or s + 8 restarts from the MSB trial and drops
+  the waiting result, as a start during a search drops that search. The previous finished code
+  stays in kept_code until the new search commits.
 - TRIM_EN held high through RST_N starts one search once the restart wait after RST_N has passed,
   since a high TRIM_EN starts a search. The bench holds the logic to that.
+
+| Edge | TRIM_CODE | CMP_EN | TRIM_DONE |
+|---|---|---|---|
+| s | MSB trial, 100000 | rises | falls |
+| s + 1 to s + 5 | one more bit decided and the next trial set | high | low |
+| s + 6 | the result, with the LSB decided | falls | low |
+| s + 7 | the result | low | low |
+| s + 8 | the result, now kept_code | low | rises |
 
 The bench and the reset test:
 
@@ -227,19 +249,24 @@ The bench and the reset test:
   leaves the residual within one step above zero, limited to 0 and 63, and each trial code before
   it follows from that code.
 - It runs with EN high every code at six points within its step, offsets beyond both ends,
-  repeated searches, TRIM_EN held high, TRIM_EN falling or rising again during a search, RST_N
-  during a search and on a held code, and TRIM_EN rising from 5 ns before to 5 ns after a clock
-  edge. Each first search after RST_N waits for the restart.
+  repeated searches, TRIM_EN held high, TRIM_EN falling during a search, RST_N during a search
+  and on a held code, and TRIM_EN rising from 5 ns before to 5 ns after a clock edge. TRIM_EN
+  also falls and rises again so that a fresh search starts at edge s + 5, s + 6, s + 7 or s + 8,
+  and for the last three EN then aborts the fresh search, which must return the code finished
+  before the first search. Each first search after RST_N waits for the restart.
 - The cases with EN are EN falling 30 and 70 ns before each edge s to s + 7 of a search, after a
-  finished search and after RST_N, EN falling on a held code, TRIM_EN pulsed while EN is low,
-  TRIM_EN held high through an abort, and TRIM_EN rising 1, 5, 9, 10, 11 and 12 periods after EN,
-  held high or as a one-period pulse. EN also toggles within a period, low for 30 ns between
-  edges during a search, low for 40 ns over an edge, and high for 30 ns while EN is low.
-- It checks the code, TRIM_DONE and CMP_EN at every rising edge of each case. At every rising
-  edge CMP_EN must be known, never high with TRIM_DONE, and low once three edges have sampled EN
-  low. It also checks that the outputs move only on rising edges and that the code has been
-  steady for half a clock whenever the comparator fires. Each failed check is printed with its
-  case.
+  finished search and after RST_N, and 2 ns before and 2 ns after every half period from s + 4 to
+  s + 8. The others are EN falling on a held code, TRIM_EN pulsed while EN is low, TRIM_EN held
+  high through an abort, and TRIM_EN rising 1, 5, 9, 10, 11 and 12 periods after EN, held high or
+  as a one-period pulse. EN also toggles within a period, low for 30 ns between edges during a
+  search, low for 40 ns over an edge, and high for 30 ns while EN is low.
+- It checks the code, TRIM_DONE and CMP_EN at every rising edge of each case, the result with
+  TRIM_DONE low at s + 6 and s + 7 and with TRIM_DONE high from s + 8. At every rising edge
+  CMP_EN must be known, never high with TRIM_DONE, and low once three edges have sampled EN low.
+  A code newly shown with TRIM_DONE high must appear two edges after CMP_EN fell, from a search
+  in which the comparator fired at every falling edge. It also checks that the outputs move only
+  on rising edges and that the code has been steady for half a clock whenever the comparator
+  fires. Each failed check is printed with its case.
 - The reset test starts with every input unknown, EN too. RST_N falls while the clock is still
   unknown, then the clock runs with TRIM_EN, EN and CMP unknown and then toggling. RST_N rises,
   EN rises 230 ns later, and one search runs on random decisions after the restart wait. An
@@ -261,17 +288,17 @@ The bench and the reset test:
 
 | Row | Limit | Figure | CPU time of one run |
 |---|---|---|---|
-| logic.failures | 0 | 0 of 26725 checks in 455 cases, and the reset test | 2 s |
+| logic.failures | 0 | 0 of 33489 checks in 479 cases, and the reset test | 2 s |
 | logic.unknown_outputs | 0 | 0 | |
-| flow.slack_slow_ns | ≥ 0 | 0.297 (hold; setup 1.023) | 158 s |
-| flow.slack_fast_ns | ≥ 0 | 0.124 (hold; setup 1.579) | |
+| flow.slack_slow_ns | ≥ 0 | 0.292 (hold; setup 0.944) | 141 s |
+| flow.slack_fast_ns | ≥ 0 | 0.123 (hold; setup 1.548) | |
 | flow.violations | 0 | 0 (DRC 0, antenna nets 0) | |
 
-The figures come from one run of each bench with `signoff sim` as above. Synthesis gives 141 cells
-of 2355 µm², 27 of them registers. The worst hold path at both corners runs
-between the two registers of the EN synchroniser, and the worst setup path ends at a TRIM_CODE
-output. The planted fault `tests/faults/trim_kept_bit_inverted.patch` inverts the test of CMP, and
-the bench then counts 4972 failures.
+The figures come from one run of each bench with `signoff sim` as above. Synthesis gives 124 cells
+of 2359 µm², 29 of them registers. The worst hold path at both corners runs between the two
+registers of the EN synchroniser, and the worst setup path ends at the CMP_EN output. The planted
+fault `tests/faults/trim_kept_bit_inverted.patch` inverts the test of CMP, and the bench then
+counts 6365 failures.
 
 ## Design notes
 
