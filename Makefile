@@ -19,10 +19,10 @@ build/trim_sar.vvp: rtl/trim_sar.sv
 # The link receives a clean pass of 254 bits and then a pass under a supply step, the PRBS7
 # running on.
 benches/stimulus/link_prbs7.inc: build/python.stamp measure/prbs.py Makefile
-	$(PYTHON) -m measure.prbs --start-ns 2100 --bits 508 > $@
+	$(PYTHON) -m measure.prbs --start-ns 2200 --bits 508 > $@
 
 benches/stimulus/modes_prbs7.inc: build/python.stamp measure/prbs.py Makefile
-	$(PYTHON) -m measure.prbs --start-ns 2100 --bits 2250 --settle > $@
+	$(PYTHON) -m measure.prbs --start-ns 2200 --bits 2000 --settle > $@
 
 # MAIN JOB AND TESTS
 link: all

@@ -5,7 +5,7 @@
 ilight inp 0 dc 10u ac 1
 
 .control
-save v(outp) v(outn) v(xrx.tiap) v(xrx.tian) v(xrx.osp) v(xrx.osn) v(xrx.la1p) v(xrx.la1n) v(xrx.la2p) v(xrx.la2n) v(xrx.la3p) v(xrx.la3n)
+save v(outp) v(outn) v(xrx.xcore.tiap) v(xrx.xcore.tian) v(xrx.xcore.osp) v(xrx.xcore.osn) v(xrx.xcore.la1p) v(xrx.xcore.la1n) v(xrx.xcore.la2p) v(xrx.xcore.la2n) v(xrx.xcore.la3p) v(xrx.xcore.la3n)
 
 * The operating point with the extracted TIA failed at ss, -40 C and 1.32 V, where gmin and
 * source stepping both gave up. 1 TOhm from every node to ground lets it converge.
@@ -29,12 +29,12 @@ set wr_vecnames
 wrdata chain_gain.txt zt
 
 * STAGE GAINS AT 100 MHZ
-let tia_dbohm = db(v(xrx.tiap) - v(xrx.tian))
-let offset_db = db(v(xrx.osp) - v(xrx.osn)) - tia_dbohm
-let la1_db = db(v(xrx.la1p) - v(xrx.la1n)) - db(v(xrx.osp) - v(xrx.osn))
-let la2_db = db(v(xrx.la2p) - v(xrx.la2n)) - db(v(xrx.la1p) - v(xrx.la1n))
-let la3_db = db(v(xrx.la3p) - v(xrx.la3n)) - db(v(xrx.la2p) - v(xrx.la2n))
-let buffer_db = zt - db(v(xrx.la3p) - v(xrx.la3n))
+let tia_dbohm = db(v(xrx.xcore.tiap) - v(xrx.xcore.tian))
+let offset_db = db(v(xrx.xcore.osp) - v(xrx.xcore.osn)) - tia_dbohm
+let la1_db = db(v(xrx.xcore.la1p) - v(xrx.xcore.la1n)) - db(v(xrx.xcore.osp) - v(xrx.xcore.osn))
+let la2_db = db(v(xrx.xcore.la2p) - v(xrx.xcore.la2n)) - db(v(xrx.xcore.la1p) - v(xrx.xcore.la1n))
+let la3_db = db(v(xrx.xcore.la3p) - v(xrx.xcore.la3n)) - db(v(xrx.xcore.la2p) - v(xrx.xcore.la2n))
+let buffer_db = zt - db(v(xrx.xcore.la3p) - v(xrx.xcore.la3n))
 meas ac stage_tia_dbohm find tia_dbohm at=100meg
 meas ac stage_offset_db find offset_db at=100meg
 meas ac stage_la1_db find la1_db at=100meg

@@ -21,11 +21,11 @@ rdrive_p drive_p tiap 300
 rdrive_n drive_n tian 300
 
 * CHAIN
-xoffset tiap tian osp osn vdd 0 ibn_os offset_stage
-xla1 osp osn la1p la1n vdd 0 ibn_la1 la1
-xla2 la1p la1n la2p la2n vdd 0 ibn_la2 la_stage
-xla3 la2p la2n la3p la3n vdd 0 ibn_la3 la_stage
-xbuffer la3p la3n outp outn vdd 0 ibn_buf buffer
+xoffset tiap tian osp osn vdd 0 ibn_os ibn_os en offset_stage
+xla1 osp osn la1p la1n vdd 0 ibn_la1 ibn_la1 en la1
+xla2 la1p la1n la2p la2n vdd 0 ibn_la2 ibn_la2 en la_stage
+xla3 la2p la2n la3p la3n vdd 0 ibn_la3 ibn_la3 en la_stage
+xbuffer la3p la3n outp outn vdd 0 ibn_buf ibn_buf en buffer
 xcomparator outp outn vdd cmp_q cmp_qb vdd 0 comparator
 cserdes_p outp 0 100f
 cserdes_n outn 0 100f

@@ -10,15 +10,22 @@ rsupply vdd_source vdd 0.2
 venable en_source 0 pwl(0 0 20u {vdd} 25u {vdd} 25.01u 0 27u 0 27.01u {vdd})
 renable en_source en 1k
 
+* POWER-DOWN STIMULUS
+* While EN is low TRIM_CLK runs and CMP_EN is held high, as a search left running would hold it,
+* so that EN alone must rest the comparator. The light is dark until 26 us and then 15 uA, the
+* top of the light range, through the rest of EN low and the restart.
+vclock trim_clk 0 pulse(0 {vdd} 25.05u 1n 1n 49n 100n 19)
+rcompare cmp_en vdd 1k
+ilight inp 0 pwl(0 0 26u 0 26.001u 15u)
+
 * RECEIVER
-xrx inp inn outp outn en trim_clk cmp code5 code4 code3 code2 code1 code0 vdd 0 rx
+xrx inp inn outp outn en trim_clk cmp cmp_en code5 code4 code3 code2 code1 code0 vdd 0 rx
 cphotodiode inp 0 200f
 cdummy inn 0 200f
 cserdes_p outp 0 100f
 cserdes_n outn 0 100f
 
-* LOGIC PINS AT THEIR RESET STATE
-rclock trim_clk 0 1k
+* CODE AT ITS RESET STATE
 rcode5 code5 0 1k
 rcode4 code4 0 1k
 rcode3 code3 0 1k
@@ -27,20 +34,22 @@ rcode1 code1 0 1k
 rcode0 code0 0 1k
 
 .control
-save v(vdd) v(en) i(vsupply)
-+ @n.xrx.xbias.xmg1.nsg13_lv_nmos[ids] @n.xrx.xbias.xmgs.nsg13_lv_nmos[ids]
-+ @n.xrx.xbias.xmq.nsg13_lv_pmos[ids] @n.xrx.xbias.xmrf.nsg13_lv_nmos[ids]
-+ @n.xrx.xoffset.xmt.nsg13_lv_nmos[ids] @n.xrx.xla1.xmt.nsg13_lv_nmos[ids]
-+ @n.xrx.xla2.xmt.nsg13_lv_nmos[ids] @n.xrx.xla3.xmt.nsg13_lv_nmos[ids]
-+ @n.xrx.xbuffer.xmt.nsg13_lv_nmos[ids]
-+ @n.xrx.xbias.xmtnq.nsg13_lv_pmos[ids] @n.xrx.xbias.xmtiac.nsg13_lv_nmos[ids]
-+ @n.xrx.xdac.xmref.nsg13_lv_nmos[ids]
+save v(vdd) v(en) i(vsupply) v(inp) v(inn) v(outp) v(outn)
++ v(xrx.xcore.tiap) v(xrx.xcore.tian) v(xrx.xcore.osp) v(xrx.xcore.osn) v(xrx.xcore.la1p) v(xrx.xcore.la1n)
++ v(xrx.xcore.la2p) v(xrx.xcore.la2n) v(xrx.xcore.la3p) v(xrx.xcore.la3n)
++ @n.xrx.xcore.xbias.xmg1.nsg13_lv_nmos[ids] @n.xrx.xcore.xbias.xmgs.nsg13_lv_nmos[ids]
++ @n.xrx.xcore.xbias.xmq.nsg13_lv_pmos[ids] @n.xrx.xcore.xbias.xmrf.nsg13_lv_nmos[ids]
++ @n.xrx.xcore.xoffset.xmt.nsg13_lv_nmos[ids] @n.xrx.xcore.xla1.xmt.nsg13_lv_nmos[ids]
++ @n.xrx.xcore.xla2.xmt.nsg13_lv_nmos[ids] @n.xrx.xcore.xla3.xmt.nsg13_lv_nmos[ids]
++ @n.xrx.xcore.xbuffer.xmt.nsg13_lv_nmos[ids]
++ @n.xrx.xcore.xbias.xmtnq.nsg13_lv_pmos[ids] @n.xrx.xcore.xbias.xmtiac.nsg13_lv_nmos[ids]
++ @n.xrx.xcore.xdac.xmref.nsg13_lv_nmos[ids]
 * A 100 ns largest step, against 20 ns, gave the same reference current and restart times to
 * 0.1 ns at typ in about half the time.
 tran 20n 29u 0 100n
 
 * REFERENCE CURRENT 5 US AFTER THE RAMP
-meas tran core_a find @n.xrx.xbias.xmg1.nsg13_lv_nmos[ids] at=25u
+meas tran core_a find @n.xrx.xcore.xbias.xmg1.nsg13_lv_nmos[ids] at=25u
 let iref_ua = core_a * 1e6
 echo "iref_ua = $&iref_ua"
 meas tran supply_a find i(vsupply) at=25u
@@ -48,9 +57,32 @@ let supply_ma = -supply_a * 1000
 echo "supply_ma = $&supply_ma"
 
 * EN LOW
-meas tran supply_off_a find i(vsupply) at=26.9u
+* The supply current is read in the dark with TRIM_CLK running, averaged over two clock periods.
+meas tran supply_off_a avg i(vsupply) from=25.7u to=25.9u
 let supply_off_ua = -supply_off_a * 1e6
 echo "supply_off_ua = $&supply_off_ua"
+
+* Both outputs rest at VDD through their loads, dark and with 15 uA of light.
+let output_drop = v(vdd) - v(outp)
+meas tran drop_p max output_drop from=25.5u to=26.99u
+let output_drop = v(vdd) - v(outn)
+meas tran drop_n max output_drop from=25.5u to=26.99u
+let output_rest_mv = 1000 * max(drop_p, drop_n)
+echo "output_rest_mv = $&output_rest_mv"
+
+* No signal node leaves the rails with EN low and 15 uA of light. The figure is the furthest
+* that any node comes outside VSS or VDD, negative while every node stays inside.
+let rail_excursion_mv = -10000
+foreach node inp inn outp outn xrx.xcore.tiap xrx.xcore.tian xrx.xcore.osp xrx.xcore.osn xrx.xcore.la1p xrx.xcore.la1n xrx.xcore.la2p xrx.xcore.la2n xrx.xcore.la3p xrx.xcore.la3n
+  let above = v($node) - v(vdd)
+  meas tran high max above from=26.01u to=26.99u
+  meas tran low min v($node) from=26.01u to=26.99u
+  let excursion = 1000 * max(high, -low)
+  if excursion gt rail_excursion_mv
+    let rail_excursion_mv = excursion
+  end
+end
+echo "rail_excursion_mv = $&rail_excursion_mv"
 
 * RESTART AFTER EN RISES
 * Each current must come back to 90 % of its value before EN fell. restart_us is the latest of
@@ -58,18 +90,18 @@ echo "supply_off_ua = $&supply_off_ua"
 * the chain tails and the TIA and DAC bias currents.
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran enable_at when v(en)=half rise=1 from=26u
-let core = abs(@n.xrx.xbias.xmg1.nsg13_lv_nmos[ids])
-let shield = abs(@n.xrx.xbias.xmgs.nsg13_lv_nmos[ids])
-let roof = abs(@n.xrx.xbias.xmrf.nsg13_lv_nmos[ids])
-let flat = abs(@n.xrx.xbias.xmq.nsg13_lv_pmos[ids])
-let offset_tail = abs(@n.xrx.xoffset.xmt.nsg13_lv_nmos[ids])
-let la1_tail = abs(@n.xrx.xla1.xmt.nsg13_lv_nmos[ids])
-let la2_tail = abs(@n.xrx.xla2.xmt.nsg13_lv_nmos[ids])
-let la3_tail = abs(@n.xrx.xla3.xmt.nsg13_lv_nmos[ids])
-let buffer_tail = abs(@n.xrx.xbuffer.xmt.nsg13_lv_nmos[ids])
-let negcap_bias = abs(@n.xrx.xbias.xmtnq.nsg13_lv_pmos[ids])
-let load_bias = abs(@n.xrx.xbias.xmtiac.nsg13_lv_nmos[ids])
-let dac_bias = abs(@n.xrx.xdac.xmref.nsg13_lv_nmos[ids])
+let core = abs(@n.xrx.xcore.xbias.xmg1.nsg13_lv_nmos[ids])
+let shield = abs(@n.xrx.xcore.xbias.xmgs.nsg13_lv_nmos[ids])
+let roof = abs(@n.xrx.xcore.xbias.xmrf.nsg13_lv_nmos[ids])
+let flat = abs(@n.xrx.xcore.xbias.xmq.nsg13_lv_pmos[ids])
+let offset_tail = abs(@n.xrx.xcore.xoffset.xmt.nsg13_lv_nmos[ids])
+let la1_tail = abs(@n.xrx.xcore.xla1.xmt.nsg13_lv_nmos[ids])
+let la2_tail = abs(@n.xrx.xcore.xla2.xmt.nsg13_lv_nmos[ids])
+let la3_tail = abs(@n.xrx.xcore.xla3.xmt.nsg13_lv_nmos[ids])
+let buffer_tail = abs(@n.xrx.xcore.xbuffer.xmt.nsg13_lv_nmos[ids])
+let negcap_bias = abs(@n.xrx.xcore.xbias.xmtnq.nsg13_lv_pmos[ids])
+let load_bias = abs(@n.xrx.xcore.xbias.xmtiac.nsg13_lv_nmos[ids])
+let dac_bias = abs(@n.xrx.xcore.xdac.xmref.nsg13_lv_nmos[ids])
 let restart_us = 0
 foreach name core shield roof flat
   meas tran before find {$name} at=24.9u

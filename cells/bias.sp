@@ -89,26 +89,27 @@ XMDP UPPERD MIRROR VDD VDD sg13_lv_pmos w=3.15u l=1u
 XMDR IREF_DAC ROOF UPPERD VDD sg13_lv_pmos w=16u l=0.5u ng=2  ; 16 uA typ
 
 * CHAIN OUTPUTS
-* Each pin takes 22 % PTAT/R and 78 % V_GS/R, 42 uA typ, the mix that holds the chain gain over
-* process and temperature with the tail loops of the stages. EN low pulls the tail gates down.
-XMOS UPPEROS MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
-XMOSF UPPEROS FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
-XMOSQ IBN_OS ROOF UPPEROS VDD sg13_lv_pmos w=40u l=0.5u ng=4
+* Each pin takes 22 % PTAT/R and 78 % V_GS/R, the mix that holds the chain gain over process and
+* temperature with the tail loops of the stages. 10.6 uA typ, a quarter of the core's outputs,
+* sets each tail loop's crossover at a few MHz. EN low pulls the tail gates down.
+XMOS UPPEROS MIRROR VDD VDD sg13_lv_pmos w=2.3175u l=1u
+XMOSF UPPEROS FLAT VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMOSQ IBN_OS ROOF UPPEROS VDD sg13_lv_pmos w=10u l=0.5u
 XMOSOFF IBN_OS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMLA1 UPPERLA1 MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
-XMLA1F UPPERLA1 FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
-XMLA1Q IBN_LA1 ROOF UPPERLA1 VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMLA1 UPPERLA1 MIRROR VDD VDD sg13_lv_pmos w=2.3175u l=1u
+XMLA1F UPPERLA1 FLAT VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMLA1Q IBN_LA1 ROOF UPPERLA1 VDD sg13_lv_pmos w=10u l=0.5u
 XMLA1OFF IBN_LA1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMLA2 UPPERLA2 MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
-XMLA2F UPPERLA2 FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
-XMLA2Q IBN_LA2 ROOF UPPERLA2 VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMLA2 UPPERLA2 MIRROR VDD VDD sg13_lv_pmos w=2.3175u l=1u
+XMLA2F UPPERLA2 FLAT VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMLA2Q IBN_LA2 ROOF UPPERLA2 VDD sg13_lv_pmos w=10u l=0.5u
 XMLA2OFF IBN_LA2 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMLA3 UPPERLA3 MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
-XMLA3F UPPERLA3 FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
-XMLA3Q IBN_LA3 ROOF UPPERLA3 VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMLA3 UPPERLA3 MIRROR VDD VDD sg13_lv_pmos w=2.3175u l=1u
+XMLA3F UPPERLA3 FLAT VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMLA3Q IBN_LA3 ROOF UPPERLA3 VDD sg13_lv_pmos w=10u l=0.5u
 XMLA3OFF IBN_LA3 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMBUF UPPERBUF MIRROR VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
-XMBUFF UPPERBUF FLAT VDD VDD sg13_lv_pmos w=37.08u l=1u ng=8
-XMBUFQ IBN_BUF ROOF UPPERBUF VDD sg13_lv_pmos w=40u l=0.5u ng=4
+XMBUF UPPERBUF MIRROR VDD VDD sg13_lv_pmos w=2.3175u l=1u
+XMBUFF UPPERBUF FLAT VDD VDD sg13_lv_pmos w=9.27u l=1u ng=2
+XMBUFQ IBN_BUF ROOF UPPERBUF VDD sg13_lv_pmos w=10u l=0.5u
 XMBUFOFF IBN_BUF ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends

@@ -1,4 +1,4 @@
-.subckt la1 INP INN OUTP OUTN VDD VSS IB
+.subckt la1 INP INN OUTP OUTN VDD VSS IB GATE EN
 
 * LOADS
 XRP VDD OUTP VSS rppd w=6u l=4.36u  ; about 190 Ohm, gain 5.8 dB at typ; 26 um2 for matching
@@ -20,18 +20,19 @@ XM2C OUTP INN TAIL VSS sg13_lv_nmos w=15u l=0.2u ng=2
 XM2D OUTP INN TAIL VSS sg13_lv_nmos w=15u l=0.2u ng=2
 
 * TAIL
-* A loop sets the tail gate instead of a diode. A scaled replica of the pair and tail sits at the
-* tail's own V_DS, and its current returns onto the sink XMS, which takes the bias current from IB.
-* The tail keeps its ratio while the stage common modes follow the supply.
-XMT TAIL IB VSS VSS sg13_lv_nmos w=1600u l=1u ng=200  ; x100 the replica tail, 2 mA; 1 um is enough, the replica sets its V_DS
-XMRT REPLICA IB VSS VSS sg13_lv_nmos w=16u l=1u ng=2  ; replica tail, 20 uA
+* The tail gate is held by a slow loop against a replica of the pair and tail at the tail's own
+* V_DS, as the chain's tail note describes. Every stage shares the scheme and these ratios.
+XMT TAIL GATE FOOT VSS sg13_lv_nmos w=1600u l=1u ng=200  ; x100 the replica tail, 2 mA; its gate capacitance keeps GATE still when TAIL steps with the supply
+XMTF FOOT EN VSS VSS sg13_lv_nmos w=800u l=0.13u ng=40  ; EN footer, 2 mV at slow_hot; off, it stacks under the tail and cuts the leakage
+XMRT REPLICA GATE REPLICA_FOOT VSS sg13_lv_nmos w=16u l=1u ng=2  ; replica tail, 20 uA
+XMRTF REPLICA_FOOT EN VSS VSS sg13_lv_nmos w=8u l=0.13u  ; footer at the replica's current density
 XMRA RDRAIN INP REPLICA VSS sg13_lv_nmos w=1.55u l=0.13u  ; replica pair, 2.2x wider a uA than the pair to offset its lower V_DS
 XMRB RDRAIN INN REPLICA VSS sg13_lv_nmos w=1.55u l=0.13u
-XMPR RDRAIN RDRAIN VDD VDD sg13_lv_pmos w=80u l=2u ng=8  ; low V_SG, which leaves the replica pair its V_DS
-XMPM MIDDLE RDRAIN VDD VDD sg13_lv_pmos w=80u l=2u ng=8
+XMPR RDRAIN RDRAIN VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2  ; low V_SG for the replica pair's V_DS, and small, so its pole lies far above the loop's crossover
+XMPM MIDDLE RDRAIN VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 XMPC RETURN SHIFTED MIDDLE VDD sg13_lv_pmos w=40u l=0.5u ng=4  ; holds XMPM near the V_SD of XMPR at every supply
 XMF VDD RDRAIN SHIFTED VSS sg13_lv_nmos w=2u l=0.5u  ; cascode gate one V_GS below RDRAIN
-XMFS SHIFTED IB VSS VSS sg13_lv_nmos w=1.6u l=1u  ; biased from the tail gate, so it also clears SHIFTED when the tail runs high
+XMFS SHIFTED GATE VSS VSS sg13_lv_nmos w=1.6u l=1u  ; biased from the tail gate, so it also clears SHIFTED when the tail runs high
 XMD RETURN RETURN VSS VSS sg13_lv_nmos w=16u l=1u ng=2  ; returned replica current at the tail's density
-XMS IB RETURN VSS VSS sg13_lv_nmos w=58u l=4u ng=4  ; 2x XMD; 4 um against 1 um, so the tail rises at fast and falls at slow corners
+XMS IB RETURN VSS VSS sg13_lv_nmos w=14.7u l=4u ng=1  ; XMD/2, so a 10 uA bias pin holds a 20 uA replica and the loop crosses over at a few MHz; 4 um against 1 um, so the tail rises at fast and falls at slow corners
 .ends

@@ -1,5 +1,15 @@
 * Receiver top level, joining the blocks. It is not a listed cell.
-.subckt rx INP INN OUTP OUTN EN TRIM_CLK CMP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
+.subckt rx INP INN OUTP OUTN EN TRIM_CLK CMP CMP_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
+
+* TAIL LOOPS CLOSED
+* Each stage's tail gate is joined to its bias node here, as the TIA's feedback pins are joined
+* to its inputs, so that the chain_loop bench can break every tail loop at one node.
+xcore INP INN OUTP OUTN EN TRIM_CLK CMP CMP_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
++ ibn_os ibn_os ibn_la1 ibn_la1 ibn_la2 ibn_la2 ibn_la3 ibn_la3 ibn_buf ibn_buf rx_core
+.ends rx
+
+.subckt rx_core INP INN OUTP OUTN EN TRIM_CLK CMP CMP_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
++ ibn_os gate_os ibn_la1 gate_la1 ibn_la2 gate_la2 ibn_la3 gate_la3 ibn_buf gate_buf
 
 * BIAS
 xbias VDD VSS EN ibp_tia ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac bias
@@ -24,15 +34,17 @@ xinvert0 db0 d0 VDD VSS sg13g2_inv_1
 xdac INP INN d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 VDD VSS iref_dac dac
 
 * SIGNAL CHAIN
-xoffset tiap tian osp osn VDD VSS ibn_os offset_stage
-xla1 osp osn la1p la1n VDD VSS ibn_la1 la1
-xla2 la1p la1n la2p la2n VDD VSS ibn_la2 la_stage
-xla3 la2p la2n la3p la3n VDD VSS ibn_la3 la_stage
-xbuffer la3p la3n OUTP OUTN VDD VSS ibn_buf buffer
+xoffset tiap tian osp osn VDD VSS ibn_os gate_os EN offset_stage
+xla1 osp osn la1p la1n VDD VSS ibn_la1 gate_la1 EN la1
+xla2 la1p la1n la2p la2n VDD VSS ibn_la2 gate_la2 EN la_stage
+xla3 la2p la2n la3p la3n VDD VSS ibn_la3 gate_la3 EN la_stage
+xbuffer la3p la3n OUTP OUTN VDD VSS ibn_buf gate_buf EN buffer
 
 * OFFSET COMPARATOR
-* It fires while TRIM_CLK is low, half a clock after the search has set a trial bit.
-xclock clk_cmp TRIM_CLK VDD VSS sg13g2_inv_1
+* It fires while TRIM_CLK is low, half a clock after the search has set a trial bit, and only
+* while EN and the search's CMP_EN are high. Otherwise it rests in reset with its tail off.
+xgate clock_block EN CMP_EN VDD VSS sg13g2_nand2_1
+xclock clk_cmp TRIM_CLK clock_block VDD VSS sg13g2_nor2_1
 xcomparator OUTP OUTN clk_cmp cmp_q cmp_qb VDD VSS comparator
 xcmpout CMP cmp_q VDD VSS sg13g2_buf_1
 
@@ -53,4 +65,4 @@ cwire_la3p la3p VSS 3f
 cwire_la3n la3n VSS 3f
 cwire_outp OUTP VSS 6f
 cwire_outn OUTN VSS 6f
-.ends rx
+.ends rx_core

@@ -1,10 +1,10 @@
+import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ["freq", "t_dm_re", "t_dm_im", "t_cm_re", "t_cm_im"]
 MODES = ("dm", "cm")
 
 
@@ -14,7 +14,11 @@ class LoopDataError(Exception):
 
 # READING
 
-def read(path):
+def columns(modes):
+    return ["freq"] + [f"t_{mode}_{part}" for mode in modes for part in ("re", "im")]
+
+
+def read(path, modes=MODES):
     path = Path(path)
     if not path.is_file():
         raise LoopDataError(f"{path} is missing")
@@ -22,7 +26,8 @@ def read(path):
     if not lines:
         raise LoopDataError(f"{path} is empty")
     header = lines[0]
-    missing = [name for name in COLUMNS if name not in header]
+    names = columns(modes)
+    missing = [name for name in names if name not in header]
     if missing:
         raise LoopDataError(f"{path} has no column {', '.join(missing)}")
 
@@ -40,7 +45,7 @@ def read(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise LoopDataError(f"{path} holds a value that is not finite")
-    column = {name: data[:, header.index(name)] for name in COLUMNS}
+    column = {name: data[:, header.index(name)] for name in names}
     if column["freq"][0] <= 0 or np.any(np.diff(column["freq"]) <= 0):
         raise LoopDataError(f"{path} frequencies are not positive and rising")
     return column
@@ -77,31 +82,40 @@ def margin(freq, loop):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
+    parser = argparse.ArgumentParser(description="Phase margin of each loop from Tian's probe")
+    parser.add_argument("path", nargs="?", help="wrdata file; default FILE in $SIGNOFF_DIR")
+    parser.add_argument("--file", default="tia_loop.txt", help="file name in $SIGNOFF_DIR")
+    parser.add_argument("--modes", default=",".join(MODES), help="loop names, comma-separated")
+    args = parser.parse_args(argv[1:])
+    modes = [mode for mode in args.modes.split(",") if mode]
+    if not modes:
+        print("loop_margin: no loop named", file=sys.stderr)
+        return 2
+    if args.path:
+        path = Path(args.path)
     elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "tia_loop.txt"
+        path = Path(os.environ["SIGNOFF_DIR"]) / args.file
     else:
         print("loop_margin: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
     try:
-        column = read(path)
+        column = read(path, modes)
         results = {}
-        for mode in MODES:
+        for mode in modes:
             loop = column[f"t_{mode}_re"] + 1j * column[f"t_{mode}_im"]
             results[mode] = margin(column["freq"], loop)
     except LoopDataError as error:
         print(f"loop_margin: {error}", file=sys.stderr)
         return 1
 
-    for mode in MODES:
+    for mode in modes:
         pm, frequencies, dc_gain = results[mode]
         print(f"pm_{mode}_deg = {pm:.2f}")
         if frequencies:
             print(f"fc_{mode}_ghz = {frequencies[0] / 1e9:.4g}")
         print(f"loop_gain_{mode}_dc = {dc_gain:.4g}")
-    print(f"pm_deg = {min(results[mode][0] for mode in MODES):.2f}")
+    print(f"pm_deg = {min(results[mode][0] for mode in modes):.2f}")
     return 0
 
 

@@ -28,7 +28,7 @@ def transient(folder, header, netlist, code):
         f".include {stimulus}",
         "vsupply vdd_source 0 {vdd}",
         "rsupply vdd_source vdd 0.2",
-        "xrx inp inn outp outn en trim_clk cmp code5 code4 code3 code2 code1 code0 vdd 0 rx",
+        "xrx inp inn outp outn en trim_clk cmp cmp_en code5 code4 code3 code2 code1 code0 vdd 0 rx",
         "venable en_source 0 {vdd}",
         "ren en en_source 1k",
         "cphotodiode inp 0 200f",
@@ -37,6 +37,7 @@ def transient(folder, header, netlist, code):
         "cserdes_n outn 0 100f",
         "vclock trim_clk_source 0 0",
         "rclock trim_clk trim_clk_source 50",
+        "rcompare cmp_en 0 1k",
     ]
     for bit in range(6):
         level = "{vdd}" if code >> bit & 1 else "0"

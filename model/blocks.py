@@ -3,8 +3,8 @@ import numpy as np
 from model.spice import SimulationError, deck, read_columns, run
 
 STAGES = ["offset", "la1", "la2", "la3", "buffer"]
-NODES = [("xrx.tiap", "xrx.tian"), ("xrx.osp", "xrx.osn"), ("xrx.la1p", "xrx.la1n"),
-         ("xrx.la2p", "xrx.la2n"), ("xrx.la3p", "xrx.la3n"), ("outp", "outn")]
+NODES = [("xrx.xcore.tiap", "xrx.xcore.tian"), ("xrx.xcore.osp", "xrx.xcore.osn"), ("xrx.xcore.la1p", "xrx.xcore.la1n"),
+         ("xrx.xcore.la2p", "xrx.xcore.la2n"), ("xrx.xcore.la3p", "xrx.xcore.la3n"), ("outp", "outn")]
 CODES = 64
 
 
@@ -17,14 +17,15 @@ def harness(code, light_ua=10):
     lines = [
         "vsupply vdd_source 0 {vdd}",
         "rsupply vdd_source vdd 0.2",
-        "xrx inp inn outp outn en trim_clk cmp code5 code4 code3 code2 code1 code0 vdd 0 rx",
+        "xrx inp inn outp outn en trim_clk cmp cmp_en code5 code4 code3 code2 code1 code0 vdd 0 rx",
         "ren en vdd 1k",
         "cphotodiode inp 0 200f",
         "cdummy inn 0 200f",
         "cserdes_p outp 0 100f",
         "cserdes_n outn 0 100f",
-        "* TRIM_CLK is held high, so the comparator stays in reset.",
+        "* TRIM_CLK is held high and CMP_EN low, so the comparator stays in reset.",
         "rclock trim_clk vdd 1k",
+        "rcompare cmp_en 0 1k",
         f"vselect select 0 {code}",
         f"ilight inp 0 dc {light_ua}u ac 1",
     ]

@@ -79,3 +79,48 @@ def test_garbled_file_fails():
     code, figures = run(CASES / "loop_garbled.txt")
     assert code != 0
     assert "pm_deg" not in figures
+
+
+# NAMED LOOPS
+# chain_loop.sp writes one return ratio a tail loop, named by its stage. The 40 and 60 degree
+# networks of the two-mode cases serve, with the lower margin on either named loop.
+
+def write_named(path, loops):
+    cases = json.loads((CASES / "loop_cases.json").read_text())
+    freq = np.logspace(6, 11, 401)
+    columns, header = [freq], ["freq"]
+    for name, (case, mode) in loops.items():
+        loop = cases[case][mode]["dc"] * np.ones_like(freq, dtype=complex)
+        for pole in cases[case][mode]["poles_hz"]:
+            loop /= 1 + 1j * freq / pole
+        columns += [loop.real, loop.imag]
+        header += [f"t_{name}_re", f"t_{name}_im"]
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=" ".join(header), comments="")
+    return path
+
+
+def run_named(path, modes):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--modes", modes],
+                            capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return result.returncode, {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("lower, higher", [("os", "la2"), ("la2", "os")])
+def test_named_loops_pick_the_lower(tmp_path, lower, higher):
+    path = write_named(tmp_path / "chain_loop.txt", {lower: ("dm_lower", "dm"), higher: ("dm_lower", "cm"),
+                                                     "buf": ("never_unity", "dm")})
+    code, figures = run_named(path, "os,la2,buf")
+    assert code == 0
+    assert figures[f"pm_{lower}_deg"] == pytest.approx(40, abs=0.3)
+    assert figures[f"pm_{higher}_deg"] == pytest.approx(60, abs=0.3)
+    assert figures["pm_buf_deg"] == 180
+    assert figures["pm_deg"] == pytest.approx(40, abs=0.3)
+    assert "pm_dm_deg" not in figures
+
+
+def test_named_loop_missing_from_file_fails(tmp_path):
+    path = write_named(tmp_path / "chain_loop.txt", {"os": ("two_pole", "dm")})
+    code, figures = run_named(path, "os,la1")
+    assert code != 0
+    assert "pm_deg" not in figures

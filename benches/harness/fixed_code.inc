@@ -4,25 +4,11 @@
 * RECEIVER
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.2
-xrx inp inn outp outn en trim_clk cmp code5 code4 code3 code2 code1 code0 vdd 0 rx
+xrx inp inn outp outn en trim_clk cmp cmp_en code5 code4 code3 code2 code1 code0 vdd 0 rx
 ren en vdd 1k
 cphotodiode inp 0 200f
 cdummy inn 0 200f
 cserdes_p outp 0 100f
 cserdes_n outn 0 100f
 
-* LOGIC PINS HELD
-* TRIM_CLK is held high, so the comparator stays in reset.
-rclock trim_clk vdd 1k
-rcode5 code5 code5_source 100
-rcode4 code4 code4_source 100
-rcode3 code3 code3_source 100
-rcode2 code2 code2_source 100
-rcode1 code1 code1_source 100
-rcode0 code0 code0_source 100
-vcode5 code5_source 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
-vcode4 code4_source 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vcode3 code3_source 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vcode2 code2_source 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vcode1 code1_source 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vcode0 code0_source 0 {vdd * (code - 2 * floor(code / 2))}
+.include benches/harness/held_pins.inc

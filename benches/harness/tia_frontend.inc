@@ -24,8 +24,8 @@ rdb0 db0 0 1k
 xdac inp inn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 vdd 0 iref_dac dac
 
 * OFFSET STAGE LOAD
-xoffset tiap tian osp osn vdd 0 ibn_os offset_stage
-xla1 osp osn la1p la1n vdd 0 ibn_la1 la1
+xoffset tiap tian osp osn vdd 0 ibn_os ibn_os en offset_stage
+xla1 osp osn la1p la1n vdd 0 ibn_la1 ibn_la1 en la1
 
 * ESTIMATED WIRE LOADS
 * Estimated, not extracted, as in cells/rx.sp
