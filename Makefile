@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/receiver.toml
 
-.PHONY: all test link signoff crossings tables sizes layout plot results datasheet clean
+.PHONY: all test link signoff crossings tables sizes layout plot results datasheet supply-figure clean
 
 all: build/python.stamp build/trim_sar.vvp benches/stimulus/link_prbs7.inc benches/stimulus/modes_prbs7.inc build/gds/tia.gds
 
@@ -91,6 +91,18 @@ results: build/python.stamp
 
 datasheet: results
 	$(PYTHON) -m doc.plots $(RUN_DIR) --run-label "$(RUN_LABEL)" --figures $(FIGURES)
+
+# The supply-step figure is drawn from a one-off run of the supply_step bench at slow_cold. The
+# committed doc/datasheet_supply.png also carries, dashed, a run of the same deck on the landed tails
+# of commit a719343, with its probes at that netlist's paths (SUPPLY_BEFORE names its supply_step.txt);
+# without it only this design is drawn.
+SUPPLY_BEFORE ?=
+SUPPLY_LABEL ?= one-off supply_step run at slow_cold
+
+supply-figure: all
+	signoff sim $(CONFIG) supply_step --corner slow_cold --out build/supply_step
+	$(PYTHON) -m doc.supply_plot build/supply_step/spec/supply_step/slow_cold/supply_step.txt doc/datasheet_supply.png \
+	  $(if $(SUPPLY_BEFORE),--before $(SUPPLY_BEFORE) --before-label "landed tails, a719343") --run-label "$(SUPPLY_LABEL)"
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ Bias alone under a slow supply ramp, loaded by diodes of the blocks' size
 Vsupply supply 0 pwl(0 0 {tramp} {vdd})
 Rsupply supply vdd 10
 Ren vdd en 10k
-Xbias vdd 0 en ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac bias
+Xbias vdd 0 en ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac boost boost bias
 
 * LOADS
 XDP ibp ibp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2

@@ -9,8 +9,10 @@ save v(outp) v(outn)
 
 * TOP END, CODE 63
 * The output changes sign where the light and pedestal on INP balance the DAC and the offset.
-* The search can correct any light below that point.
-dc ilight -15u 35u 1u
+* The search can correct any light below that point. Each sweep covers only its end of the light
+* range, margins from -10 to +15 uA, about four sigma of the offset each way, to save time; a
+* sign change outside it fails the measure and the run.
+dc ilight 5u 30u 1u
 let vdiff = v(outp) - v(outn)
 meas dc light_top when vdiff=0 cross=1
 let margin_high_ua = (light_top - 15e-6) * 1e6
@@ -20,7 +22,7 @@ echo "margin_high_ua = $&margin_high_ua"
 * The search can correct any light above the sign change at code 0.
 alterparam code=0
 reset
-dc ilight -15u 35u 1u
+dc ilight -10u 15u 1u
 let vdiff = v(outp) - v(outn)
 meas dc light_bottom when vdiff=0 cross=1
 let margin_low_ua = (5e-6 - light_bottom) * 1e6

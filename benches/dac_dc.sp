@@ -4,7 +4,7 @@ trim DAC static transfer over all 64 codes
 * The data inputs are levels through 1 kOhm, the output resistance of a kit cell.
 .param vcm=0.7
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref bias
+Xbias vdd 0 vdd ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref boost boost bias
 
 * TIA STAND-IN
 Vinp tiap 0 {vcm}

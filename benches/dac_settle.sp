@@ -2,7 +2,7 @@
 .param vcm=0.7
 vsupply vdd 0 pwl(0 0 200n {vdd})
 venable en 0 pwl(0 0 250n 0 250.1n {vdd})
-xbias vdd 0 en ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref bias
+xbias vdd 0 en ibp ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref boost boost bias
 
 * TIA STAND-IN
 * The TIA inputs follow the supply ramp up to their common mode, behind about 300 Ohm.

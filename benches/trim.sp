@@ -12,7 +12,7 @@ vsupply vdd_source 0 pwl(0 0 200n {vdd})
 venable en_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd})
-vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 23)
+vclock trim_clk_source 0 pulse(0 {vdd} 100n 1n 1n 49n 100n 23)
 .param light=10u
 ilight inp 0 pwl(0 0 1200n 0 1201n {light})
 

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS EN IBP_TIA IBN_TIA IBN_OS IBN_LA1 IBN_LA2 IBN_LA3 IBN_BUF IREF_DAC
+.subckt bias VDD VSS EN IBP_TIA IBN_TIA IBN_OS IBN_LA1 IBN_LA2 IBN_LA3 IBN_BUF IREF_DAC BOOST BOOST_GATE
 
 * ENABLE
 XMINVP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -57,7 +57,7 @@ XMOFFQ FLAT EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMOFFA FOLLOW ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMOFFT SINK ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMOFFC CASCODE ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMOFFB BOOST ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMOFFB BOOST_GATE ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * TIA OUTPUTS
 XMTN UPPERN MIRROR VDD VDD sg13_lv_pmos w=32.8u l=1u ng=8  ; 40 uA typ, 80 % PTAT/R
@@ -68,13 +68,14 @@ XMPSF UPPERP FLAT VDD VDD sg13_lv_pmos w=2.2u l=1u
 XMPSQ SINK ROOF UPPERP VDD sg13_lv_pmos w=10u l=0.5u ng=2
 XMRC SINK CASCODE SHIFT VSS sg13_lv_nmos w=10u l=1u ng=2
 XMREF SHIFT SINK VSS VSS sg13_lv_nmos w=10u l=1u ng=2
-XMTIAC IBP_TIA BOOST TAIL VSS sg13_lv_nmos w=40u l=1u ng=8
+XMTIAC IBP_TIA BOOST_GATE TAIL VSS sg13_lv_nmos w=40u l=1u ng=8
 XMTIAP TAIL SINK VSS VSS sg13_lv_nmos w=40u l=1u ng=8
 XMPC CASCODE MIRROR VDD VDD sg13_lv_pmos w=5u l=0.5u
 XRC CASCODE CASCODED VSS rppd w=0.5u l=40u
 XMVC CASCODED CASCODED VSS VSS sg13_lv_nmos w=5u l=1u
 * The TIA's diode on IBP_TIA follows VDD, so a plain cascode let the sink move 1 % over the
-* supply. This amplifier holds TAIL at the reference's SHIFT.
+* supply. This amplifier holds TAIL at the reference's SHIFT. Its output BOOST drives the cascode's
+* gate BOOST_GATE, which the receiver joins to it, so that chain_loop can break the loop there.
 XMBT BSOURCE MIRROR VDD VDD sg13_lv_pmos w=2u l=0.5u  ; 2 uA
 XMBA BOOST TAIL BSOURCE BSOURCE sg13_lv_pmos w=1u l=1u
 XMBB BDIODE SHIFT BSOURCE BSOURCE sg13_lv_pmos w=1u l=1u

@@ -33,5 +33,5 @@ XMPC RETURN SHIFTED MIDDLE VDD sg13_lv_pmos w=40u l=0.5u ng=4  ; holds XMPM near
 XMF VDD RDRAIN SHIFTED VSS sg13_lv_nmos w=2u l=0.5u  ; cascode gate one V_GS below RDRAIN
 XMFS SHIFTED GATE VSS VSS sg13_lv_nmos w=2.4u l=1u  ; biased from the tail gate, so it also clears SHIFTED when the tail runs high
 XMD RETURN RETURN VSS VSS sg13_lv_nmos w=16u l=1u ng=2  ; returned replica current at the tail's density
-XMS IB RETURN VSS VSS sg13_lv_nmos w=14.84u l=4u ng=1  ; XMD/2, so a 10 uA bias pin holds a 20 uA replica and the loop crosses over at a few MHz; 4 um against 1 um, so the tail rises at fast and falls at slow corners
+XMS IB RETURN VSS VSS sg13_lv_nmos w=14.97u l=4u ng=1  ; XMD/2, so a 10 uA bias pin holds a 20 uA replica and the loop crosses over at a few MHz; 4 um against 1 um, so the tail rises at fast and falls at slow corners
 .ends

@@ -20,9 +20,9 @@ XM2B OUTP INN TAIL VSS sg13_lv_nmos w=25u l=0.2u ng=2
 * The tail gate is held by a slow loop against a replica of the pair and tail at the tail's own
 * V_DS, as the chain's tail note describes. Every stage shares the scheme and these ratios.
 XMT TAIL GATE FOOT VSS sg13_lv_nmos w=2400u l=1u ng=200  ; x100 the replica tail, 2 mA; its gate capacitance keeps GATE still when TAIL steps with the supply
-XMTF FOOT EN VSS VSS sg13_lv_nmos w=1600u l=0.13u ng=80  ; EN footer, 1 mV at slow_hot; off, it stacks under the tail and cuts the leakage
+XMTF FOOT EN VSS VSS sg13_lv_nmos w=2400u l=0.13u ng=120  ; EN footer, 1 mV at slow_hot; off, it stacks under the tail and cuts the leakage
 XMRT REPLICA GATE REPLICA_FOOT VSS sg13_lv_nmos w=24u l=1u ng=2  ; replica tail, 20 uA
-XMRTF REPLICA_FOOT EN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2  ; footer at the replica's current density
+XMRTF REPLICA_FOOT EN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=2  ; footer at the replica's current density
 XMRA RDRAIN INP REPLICA VSS sg13_lv_nmos w=1.1u l=0.2u  ; replica pair, 2.2x wider a uA than the pair to offset its lower V_DS
 XMRB RDRAIN INN REPLICA VSS sg13_lv_nmos w=1.1u l=0.2u
 XMPR RDRAIN RDRAIN VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2  ; low V_SG for the replica pair's V_DS, and small, so its pole lies far above the loop's crossover
@@ -31,5 +31,5 @@ XMPC RETURN SHIFTED MIDDLE VDD sg13_lv_pmos w=40u l=0.5u ng=4  ; holds XMPM near
 XMF VDD RDRAIN SHIFTED VSS sg13_lv_nmos w=2u l=0.5u  ; cascode gate one V_GS below RDRAIN
 XMFS SHIFTED GATE VSS VSS sg13_lv_nmos w=2.4u l=1u  ; biased from the tail gate, so it also clears SHIFTED when the tail runs high
 XMD RETURN RETURN VSS VSS sg13_lv_nmos w=16u l=1u ng=2  ; returned replica current at the tail's density
-XMS IB RETURN VSS VSS sg13_lv_nmos w=14.95u l=4u ng=1  ; XMD/2, so a 10 uA bias pin holds a 20 uA replica and the loop crosses over at a few MHz; 4 um against 1 um, so the tail rises at fast and falls at slow corners
+XMS IB RETURN VSS VSS sg13_lv_nmos w=15.05u l=4u ng=1  ; XMD/2, so a 10 uA bias pin holds a 20 uA replica and the loop crosses over at a few MHz; 4 um against 1 um, so the tail rises at fast and falls at slow corners
 .ends

@@ -1,18 +1,19 @@
 * Receiver top level, joining the blocks. It is not a listed cell.
 .subckt rx INP INN OUTP OUTN EN TRIM_CLK CMP CMP_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
 
-* TAIL LOOPS CLOSED
-* Each stage's tail gate is joined to its bias node here, as the TIA's feedback pins are joined
-* to its inputs, so that the chain_loop bench can break every tail loop at one node.
+* LOOPS CLOSED
+* Each stage's tail gate is joined to its bias node here, and the TIA sink's cascode gate to its
+* amplifier, as the TIA's feedback pins are joined to its inputs, so that the chain_loop bench
+* can break every loop of the chain at one node.
 xcore INP INN OUTP OUTN EN TRIM_CLK CMP CMP_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
-+ ibn_os ibn_os ibn_la1 ibn_la1 ibn_la2 ibn_la2 ibn_la3 ibn_la3 ibn_buf ibn_buf rx_core
++ ibn_os ibn_os ibn_la1 ibn_la1 ibn_la2 ibn_la2 ibn_la3 ibn_la3 ibn_buf ibn_buf boost boost rx_core
 .ends rx
 
 .subckt rx_core INP INN OUTP OUTN EN TRIM_CLK CMP CMP_EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS
-+ ibn_os gate_os ibn_la1 gate_la1 ibn_la2 gate_la2 ibn_la3 gate_la3 ibn_buf gate_buf
++ ibn_os gate_os ibn_la1 gate_la1 ibn_la2 gate_la2 ibn_la3 gate_la3 ibn_buf gate_buf boost boost_gate
 
 * BIAS
-xbias VDD VSS EN ibp_tia ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac bias
+xbias VDD VSS EN ibp_tia ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac boost boost_gate bias
 
 * TIA, FEEDBACK PINS JOINED TO THE INPUTS
 xtia INP INN INP INN tiap tian VDD VSS ibp_tia ibn_tia EN tia

@@ -163,8 +163,10 @@ The DAC code must be found once after power-up, with the light held at its avera
    one that samples EN high.
 #. Each rising edge sets one trial bit. The comparator decides on the falling edge 50 ns later,
    and the next rising edge keeps or clears the bit.
-#. TRIM_DONE rises six clocks after the start, 0.7 to 0.8 us after TRIM_EN at 10 MHz. The code
-   is held until the next rising edge of TRIM_EN or until RST_N falls.
+#. The sixth rising edge after the start decides the LSB, and TRIM_DONE rises two edges later,
+   0.9 to 1.0 us after TRIM_EN at 10 MHz. The code is held until the next rising edge of TRIM_EN
+   or until RST_N falls. EN falling before the LSB's edge aborts the search and keeps the last
+   finished code.
 
 .. list-table::
    :header-rows: 1
@@ -175,30 +177,54 @@ The DAC code must be found once after power-up, with the light held at its avera
      - at least 1 us
    * - TRIM_CLK
      - 10 MHz, 100 ns period
+   * - EN rising to the earliest start
+     - the twelfth rising edge after the first that samples EN high, 1.2 to 1.3 us
    * - TRIM_EN rising to the start of the search
-     - the second rising edge of TRIM_CLK, 0.1 to 0.2 us
+     - the second rising edge of TRIM_CLK, 0.1 to 0.2 us, once the wait has passed
    * - Search, start to TRIM_DONE
-     - 6 periods of TRIM_CLK, 0.6 us
+     - 8 periods of TRIM_CLK, 0.8 us
    * - TRIM_EN rising to TRIM_DONE
-     - 0.7 to 0.8 us
+     - 0.9 to 1.0 us
 
 The link and trim benches follow this sequence, drawn below not to scale. The supply ramps in
-200 ns, EN rises at 250 ns, TRIM_EN at 1.25 us, and the search runs from 1.4 to 2.0 us. Data start
-at 2.1 us.
+200 ns, EN rises at 250 ns and TRIM_EN at 1.25 us. The logic's wait ends at 1.4 us, the search
+runs from 1.5 us, its code is final at 2.1 us and TRIM_DONE rises at 2.3 us. Data start at 2.2 us.
 
 .. code-block:: text
 
-    VDD        __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-    EN, RST_N  ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-    TRIM_EN    ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-    TRIM_CLK   _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾
-    TRIM_DONE  ____________________________________________/‾‾‾‾‾‾
-               0  0.25 us     1.25 us    1.4 us           2.0 us
+    VDD        __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    EN, RST_N  ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    TRIM_EN    ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    TRIM_CLK   _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾
+    TRIM_DONE  __________________________________________________/‾‾‾‾‾‾
+               0  0.25 us     1.25 us    1.5 us       2.1 us   2.3 us
 
-With EN low the receiver still draws current, because the self-biased TIA core (R_D, the input
-pair and R_S) has no switch. The startup bench prints it as supply_off_ua, which was 0.9 to 2.1 mA
-over the corners and the range in the clean-clone CI run that the README describes under Running
-it.
+Power-down
+----------
+
+With EN low every core is off, the TIA's core through a switch under R_S and each chain tail
+through its EN footer, and the comparator rests in reset whatever TRIM_CLK does. The outputs rest
+at VDD. The startup bench holds the supply current (at most 10 uA at typ, at most 250 uA at every
+corner over the range, in the dark with TRIM_CLK running), the nodes (within 300 mV of the rails
+with 15 uA of light) and the outputs (within 50 mV of VDD). The results table gives the figures.
+
+Supply steps and loops
+----------------------
+
+The link bench ends with a second pass of 254 bits while the supply steps by 50 mV with 1 ns edges,
+inward from the corner's supply, and returns 35 ns later. The results table gives the eye and the
+bit errors of that pass. Each chain stage's tail loop is broken at its tail gate in the chain_loop
+bench, and the results table gives the lowest phase margin over the range; the TIA's loop has its
+own row.
+
+.. image:: datasheet_supply.png
+
+The figure gives the tail currents of the offset stage, LA1, LA2 and the buffer through the same
+step at slow_cold, from one-off runs of the supply_step bench (`make supply-figure`). The dashed
+curves are the tails as they landed before their loops were slowed (commit a719343). Both jump by
+about 6 to 9 % with the step, because the drain and the gate-drain capacitance move at once. The
+landed loops then ring for over 100 ns and undershoot by up to 11 % after the return, while the
+slow loops decay without overshoot.
 
 Results
 -------

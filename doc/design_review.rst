@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults they could show. A second reading of the plan
 later added case S1. Nothing in either reading was simulated. A review of the first landed circuit
-added cases T1 to T5, each with a simulated failing case. This table keeps each finding, how
+added cases T1 to T5, each with a simulated failing case, and a review of the range and layout
+landing added U1 to U5, with V1 to V5 from a reading of the changed plan. This table keeps each finding, how
 severe it was, what the design does about it, and the test or run that covers it now.
 
 A row whose test is a corner run stays open until that run has been made and passed. The state
@@ -175,4 +176,44 @@ column names the run that closed a row, or says what is still missing.
        tail_headroom over the same points. Met: 80.51 to 82.89 dBOhm, and every tail at
        least 54 mV above V_DS,sat, first CI run on the final circuit. The crossing of slow MOS
        with fast passives is open (doc/crossings.rst).
-
+   * - U1
+     - A 50 mV supply step with 1 ns edges during data closes the eye at slow_cold to 138.75 mV.
+       Every chain tail moves about 17 % per 100 mV at once.
+     - Blocks eye_opening in ordinary operation
+     - The tail gate is held still through the step: a slow replica loop fed from a quarter of the
+       former bias current, with a small return mirror. The tail's own V_DS change costs about
+       2 mV of eye (Chain tails note).
+     - supply_step_eye and supply_step_function, a second pass of the link bench with the step
+       at every corner. STATE_U1
+   * - U2
+     - The tail loops ring with a damping ratio of 0.15 to 0.3, and no bench breaks them.
+     - The specification asks every loop's stability to be shown
+     - The loops cross over at a few MHz with the return mirror's pole far above. rx_core brings
+       each tail gate out, and cells/rx.sp joins it to its bias node.
+     - chain_loop_stability (chain_loop, Tian's probe at each tail gate, at least 45 degrees at
+       every corner over the range). STATE_U2
+   * - U3
+     - With EN low the receiver still draws 0.9 to 2.1 mA, since the TIA core has no switch.
+     - A power-down pin that does not power down
+     - An NMOS switch under R_S in the TIA, drawn and extracted (R_S shortened to keep the common
+       modes), and an EN footer under every chain tail, which also cuts their leakage at ff and
+       105 C.
+     - power_down_current_typ (at most 10 uA at typ), power_down_current (at most 250 uA at every
+       corner over the range), power_down_rails and power_down_outputs, all in the startup bench
+       with TRIM_CLK running and 15 uA of light. STATE_U3
+   * - V3
+     - EN reaches neither the comparator's clock nor the trim logic, so the comparator draws about
+       14 uA with EN low, and a search begun before EN falls lands on a dead chain.
+     - Costs the power-down limit, and a wrong code
+     - The comparator's clock is EN and the search's CMP_EN and the inverted TRIM_CLK. The logic
+       synchronises EN, waits ten clocks after it rises before it takes TRIM_EN, aborts a search
+       when it falls and keeps the last finished code; a result is committed two edges after the
+       LSB decision, so EN falling before that edge drops it.
+     - The logic bench (EN falling at every half period of a search, TRIM_EN while EN is low and
+       1 to 12 clocks after it rises) and the reset test from an unknown EN. STATE_V3
+   * - V4
+     - Two more link transients a corner for the step rows take CI past its CPU budget.
+     - CI past the 120-minute cut on 2 cores
+     - The stepped data are a second pass at the end of the link run, not a second power-up and
+       search, and the five tail loops share one chain_loop deck and one operating point.
+     - The CPU minutes of each bench in the README. STATE_V4

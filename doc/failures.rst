@@ -260,6 +260,29 @@ Tail loop latched during the supply ramp
    stayed off once the bias came up, and the loop drove the tail gate to the rail. The follower's
    bias now comes from the tail gate itself, so a high tail gate pulls that node down again.
 
+The landed tail loop rang on a supply step
+   A 50 mV supply step with 1 ns edges closed the link's eye at slow_cold to 138.75 mV (design
+   review U1). The tails' gates rose 1 mV through their gate-drain capacitance when the drains
+   stepped, and the replica loops, crossing over near 40 MHz with a second pole near 12 MHz,
+   pulled them back over 40 ns with overshoot. A loop crossing over at a few MHz, with a small
+   return mirror, keeps the gate still through the step (Chain tails).
+
+Narrow bias outputs moved the tails by corner
+   To cut each loop's bias pin to an eighth, the LA2 and LA3 pins were first drawn as 1.16 um
+   PMOS devices with a single-finger 6.8 um sink. The tails then came out 16 to 26 % off the
+   landed currents, differently at each corner (one-off operating points at the four corners),
+   because narrow fingers do not scale with width. Every pin now uses a quarter of the landed
+   fingers, and each sink XMS is one landed finger, trimmed in width to hold the landed tail
+   currents within 2 %.
+
+Stacked tail halves cost the headroom
+   Splitting each tail into two stacked devices of L = 0.5 um with one gate cut the EN-low
+   tails' leakage with EN low at ff, 105 C and 1.32 V from 298 to 105 uA (one-off operating
+   point), but the upper half's V_DS - V_DS,sat
+   fell to 30 mV in LA2 at slow_hot with 105 C and 1.08 V (headroom), and halves of 0.75 and
+   0.25 um gave 15 mV. An EN footer of 800 um under each tail gives the same stack when off and
+   drops only 1 to 2 mV when on.
+
 Bias, DAC and comparator
 ------------------------
 
@@ -447,9 +470,11 @@ Trim runs stopped at reltol 1e-3
    fast_cold, sample 9) stopped in the same way, so the trim and modes benches stay at 2e-4. The
    start-up bench now takes a 100 ns largest step, which gave the same figures.
    Most of a trim run's time steps fall on the comparator's cycles, about 240 of them a clock.
-   The trim bench's clock now starts at 1.2 us, after the dark reading, and its largest step is
-   5 ns, which took a run at typ from 136 to 80 s with the same code and the offsets within
-   0.1 uV. The link and modes benches keep the clock running from power-up.
+   The trim bench's clock then started at 1.2 us, after the dark reading, and its largest step
+   became 5 ns, which took a run at typ from 136 to 80 s with the same code and the offsets within
+   0.1 uV. Since the search gates the comparator's clock with CMP_EN, the comparator fires only
+   inside a search, and the clock of every bench runs from 100 ns again, so that the logic can
+   count its restart wait.
 
 A 3-unit pedestal missed both coverage ends
    The coverage run of the CI left 1.4 uA more margin at the bottom end than at the top at

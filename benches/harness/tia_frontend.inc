@@ -5,7 +5,7 @@
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.2
 ren en vdd 1k
-xbias vdd 0 en ibp_tia ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac bias
+xbias vdd 0 en ibp_tia ibn_tia ibn_os ibn_la1 ibn_la2 ibn_la3 ibn_buf iref_dac boost boost bias
 
 * DAC AT CODE 31
 * The code is held by the deck through 1 kOhm; in the receiver kit cells drive these pins.

@@ -135,15 +135,15 @@ run, for example after a CI run:
 | INP | in | signal photodiode cathode; photocurrent is drawn out of the pin |
 | INN | in | blocked dummy photodiode cathode, and the DAC output |
 | OUTP, OUTN | out | CML to the SerDes, 100 fF a side |
-| EN | in | receiver enable; low turns the bias and every tail off |
+| EN | in | receiver enable; low turns every core off, the TIA's too, rests the comparator and aborts a search |
 | TRIM_CLK | in | trim and comparator clock, 10 MHz |
 | RST_N | in | asynchronous reset of the search, code 0 |
 | TRIM_EN | in | a rising edge starts one search; the code is held afterwards |
 | TRIM_DONE | out | high once the code is final |
 | TRIM_CODE[5:0] | out | the current code |
 
-The analog top level `cells/rx.sp` carries the trim logic's pins as CODE5 to CODE0 (from the
-logic) and CMP (to the logic). In the link, trim and modes benches `rtl/trim_sar.sv` runs in
+The analog top level `cells/rx.sp` carries the trim logic's pins as CODE5 to CODE0 and CMP_EN
+(from the logic) and CMP (to the logic). In the link, trim and modes benches `rtl/trim_sar.sv` runs in
 Icarus through ngspice's d_cosim, and its code reaches the DAC switches through kit standard
 cells.
 
@@ -166,10 +166,47 @@ With TRIM_EN high before edge e + 11, the search starts at edge e + 12, 1.2 to 1
 at 10 MHz, and TRIM_DONE rises at edge e + 20, 2.0 to 2.1 us after EN. A later TRIM_EN starts
 the search on the second edge after it rises, and TRIM_DONE rises on the tenth, 0.9 to 1.0 us
 after TRIM_EN. A search started while data are received does not land within one step of a
-search on the average light (trim_during_data, listed in `signoff/pending`). With EN low the
-receiver still draws 0.9 to 2.1 mA over the corners and the range (startup bench,
-supply_off_ua). EN turns off the bias and every tail, but the self-biased TIA core (R_D, the input
-pair and R_S) has no switch.
+search on the average light (trim_during_data, listed in `signoff/pending`).
+
+## Power-down
+
+EN low turns off the bias, every chain tail through its EN footer, the TIA's core through the
+switch under R_S, the DAC reference and the negcap tails. The comparator's clock is EN and CMP_EN
+and the inverted TRIM_CLK, so it rests in reset with its tail off even with TRIM_CLK running, and
+the trim logic aborts a search and keeps the last finished code. The outputs rest at VDD through
+the buffer's loads, so the SerDes sees a defined zero.
+
+| Figure (startup bench) | Limit | Result |
+|---|---|---|
+| Supply current, EN low, TRIM_CLK running, typ | ≤ 10 uA | POWERDOWN_TYP |
+| Supply current, EN low, every corner over the range | ≤ 250 uA | POWERDOWN_MAX |
+| Furthest node outside the rails, EN low, 15 uA of light | ≤ 300 mV | POWERDOWN_RAILS |
+| Drop of OUTP or OUTN below VDD, EN low | ≤ 50 mV | POWERDOWN_OUTPUTS |
+| Restart of the tails and the TIA and DAC bias after EN | ≤ 1 us | RESTART_OUTPUTS |
+
+The figures come from the CI run named above the results table. The current is read in the dark,
+since a photocurrent flows from the supply through R_D and R_F whatever EN does; the nodes are
+read with 15 uA of light, when INP rests about 40 mV below VDD.
+
+## Feedback loops
+
+| Loop | Broken at | Bench and row | Result |
+|---|---|---|---|
+| TIA shunt feedback, differential and common mode | FBP and FBN, Tian's probe | tia_loop, tia_stability | TIA_PM |
+| Tail loops of the offset stage, LA1, LA2, LA3 and the buffer | each tail gate, Tian's probe (rx_core brings the gates out) | chain_loop, chain_loop_stability | CHAIN_PM |
+| Bias core (beta multiplier), positive feedback with start-up | not broken; start-up and restart shown | startup, restart | RESTART |
+| TIA sink amplifier in the bias cell, which holds the sink's drain at SHIFT | the cascode's gate, Tian's probe (rx_core brings it out) | chain_loop, chain_loop_stability | SINK_PM |
+
+The negcap pair is cross-coupled but has no DC loop gain; tia_loop breaks the TIA with it in
+place. The comparator's latch regenerates on purpose and is shown by comparator_decides.
+
+## Supply rejection
+
+The SerDes shares the supply, so the link bench ends with a second pass of 254 bits during which
+the supply steps by 50 mV with 1 ns edges, inward from the corner's own supply, and returns 35 ns
+later. The eye through the step is STEP_EYE (limit 140 mV) with STEP_ERRORS bit errors at the four
+corners, against CLEAN_EYE for the clean pass. The tails hold their current through the step
+because their gates stay still, which the chain's tail note (`doc/tails.rst`) explains.
 
 ## Trim logic
 
@@ -324,10 +361,10 @@ counts 6365 failures.
   TIA's PMOS sources are therefore written as several two-finger devices, the finger groups of
   their layout, and unit cells of the DAC as separate devices.
 - One cascoded PTAT core biases everything. Its start-up lifts the core and its cascode gate
-  together, so it restarts within 0.22 us of EN. Each chain stage holds its tail with a loop
-  against a replica of the stage, and the tail pins take 22 % PTAT/R and 78 % V_GS/R with return
-  sinks whose length follows the process. The chain gain stays within 80.5 to 83.0 dBΩ over
-  every corner, supply and temperature.
+  together, so it restarts within RESTART of EN. Each chain stage holds its tail with a slow loop
+  against a replica of the stage, fed from a bias pin of 22 % PTAT/R and 78 % V_GS/R, and sits on
+  an EN footer; `doc/tails.rst` describes the scheme that the four chain cells share. The chain
+  gain stays within 80.5 to 83.0 dBΩ over every corner, supply and temperature.
 - The DAC has a 40-unit reference on 16 uA and 0.6 um by 16 um units, one switch finger a unit,
   and a 5-unit pedestal on INP that places 5 and 15 uA of light at equal margin.
 - The trim and modes benches run at reltol 2e-4, the link bench takes a 1 ns largest step and
