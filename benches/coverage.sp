@@ -20,8 +20,11 @@ echo "margin_high_ua = $&margin_high_ua"
 
 * BOTTOM END, CODE 0
 * The search can correct any light above the sign change at code 0.
-alterparam code=0
-reset
+* The code pins are set to 0 by their sources, which saves the reset and the new operating point
+* that alterparam would need.
+foreach bit 5 4 3 2 1 0
+  alter vcode{$bit} dc = 0
+end
 dc ilight -10u 15u 1u
 let vdiff = v(outp) - v(outn)
 meas dc light_bottom when vdiff=0 cross=1

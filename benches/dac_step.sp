@@ -2,6 +2,7 @@
 .include cells/rx.sp
 .include benches/harness/fixed_code.inc
 .param code=31
+.csparam supply_level = {vdd}
 ilight inp 0 dc 10u
 
 .control
@@ -18,8 +19,11 @@ let offset_31 = v(outp) - v(outn)
 set offset_31 = "$&offset_31"
 
 * CODE 32
-alterparam code=32
-reset
+* The code pins are set by their sources, which saves the reset that alterparam would need.
+alter vcode5 dc = $&supply_level
+foreach bit 4 3 2 1 0
+  alter vcode{$bit} dc = 0
+end
 op
 let offset_32 = v(outp) - v(outn)
 let lsb_mv = abs($offset_31 - offset_32) * 1000

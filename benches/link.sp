@@ -14,7 +14,7 @@ vsupply vdd_source 0 pwl(0 0 200n {vdd} 2331.6n {vdd} 2332.6n {vdd + supply_step
 venable en_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd})
-vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 23)
+vclock trim_clk_source 0 pulse(0 {vdd} 100n 1n 1n 49n 100n 23)
 
 * SUPPLY STEP
 * The clean pass of 254 bits ends at 2301.6 ns, and the stepped pass runs on to 2403.2 ns. The

@@ -17,7 +17,7 @@ venable en_source 0 pwl(0 0 250n 0 250.1n {vdd} 3000n {vdd} 3000.1n 0 4000n 0 40
 vreset rst_n_source 0 pwl(0 0 250n 0 250.1n {vdd})
 vsearch trim_en_source 0 pwl(0 0 1250n 0 1250.1n {vdd} 2120n {vdd} 2120.1n 0 2250n 0 2250.1n {vdd}
 + 3020n {vdd} 3020.1n 0 5050n 0 5050.1n {vdd})
-vclock trim_clk_source 0 pulse(0 {vdd} 100n 100p 100p 50n 100n 59)
+vclock trim_clk_source 0 pulse(0 {vdd} 100n 1n 1n 49n 100n 59)
 idark inp 0 pwl(0 0 3000n 0 3001n -10u 4900n -10u 4901n 0)
 
 .control

@@ -110,7 +110,8 @@ column names the run that closed a row, or says what is still missing.
    * - R12
      - Slow ramps before the data multiply the transient run time.
      - Costs CI time
-     - The link and trim benches use a 200 ns ramp and start the search at 1.4 us, 1 us after EN.
+     - The link and trim benches use a 200 ns ramp and start the search at 1.5 us, as soon as the
+       trim logic's restart wait after EN allows.
      - The wall and CPU time of the CI run, recorded in the README. The trim and link benches
        still take most of it.
    * - S1

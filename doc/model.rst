@@ -113,7 +113,7 @@ PRBS7 stimulus of ``measure.prbs`` at 20 uA peak to peak and 10 uA average, from
 ``cells/rx.sp`` with the link's loads, EN high, TRIM_CLK held low as it is after the search, and
 the code pins held at the model's searched code. The transient starts from the operating point
 with a 20 ps step ceiling, and its eye is measured with ``measure.eye`` as in the link bench. It
-thus skips the 2.1 us of power-up and search that the link bench simulates.
+thus skips the 2.2 us of power-up and search that the link bench simulates.
 
 Either bench exits non-zero, with no figure, when an ngspice run fails, writes no output, prints
 a value that is not a number, or when a fit or the eye measurement fails.

@@ -3,15 +3,19 @@ Mode changes
 
 The modes bench runs the whole receiver with its trim logic through one sequence of the pins:
 
-- The light sits at 10 uA from the start. EN and RST_N rise at 250 ns, TRIM_EN at 1.25 us, and
-  the first search runs from 1.4 to 2.0 us.
-- PRBS7 data at 20 uA peak to peak run from 2.1 to 3.0 us. TRIM_EN falls and rises again, and a
+- The light sits at 10 uA from the start. EN and RST_N rise at 250 ns and TRIM_EN at 1.25 us.
+  The logic waits out the restart until 1.4 us, and the first search runs from 1.5 to 2.1 us.
+- PRBS7 data at 20 uA peak to peak run from 2.2 to 3.0 us. TRIM_EN falls and rises again, and a
   second search runs during the data from 2.4 to 3.0 us.
 - At 3.0 us EN falls and the light goes dark. EN rises again at 4.0 us in the dark, the light
-  returns at 4.9 us, and a third TRIM_EN starts a search at 5.2 us.
+  returns at 4.9 us, and a third TRIM_EN at 5.05 us, inside the logic's restart wait, starts a
+  search at 5.3 us once the wait has passed.
 
 The bench prints the code after each search. The third search is told from a held code by its
-second trial (16 or 48 at 5.35 us).
+second trial (16 or 48 at 5.45 us).
+
+The runs in the table below were made with the earlier timing, in which the logic had no restart
+wait and the searches started at 1.4 and 5.2 us; CI runs the present sequence at typ.
 
 Results
 -------

@@ -37,6 +37,15 @@ is the extracted one.
 
 Both corners miss the plan's 2.0 uA, which leaves the coverage rows short (signoff/pending).
 
+The chain's tails were later given slow loops and EN footers, the TIA an EN switch and the
+comparator's clock a gate. None of them carries a differential signal, but every added device
+changes the order in which ngspice draws the mismatch, so every sample is a new die. We ran
+offset_dc again with 300 samples at typ on commit d91afc5 (`signoff sim signoff/receiver.toml
+offset_dc --corner typ --samples 300`): mean -0.38 uA, sigma 2.66 uA, lowest -8.29 uA, highest
+6.45 uA. The sigma lies about one standard error of a 300-sample estimate (4 %) above the
+2.55 uA of the first run, so we read the spread as unchanged. The coverage rows, with 30 samples,
+moved by up to 1.6 uA with the new draw.
+
 Blocks
 ------
 
