@@ -286,19 +286,22 @@ What is not verified
 --------------------
 
 The rows below are run in CI but not met. Their best figures stand in the pending list of the
-sign-off configuration, and the records of three attempts each in doc/attempts.
+sign-off configuration, with the records of three attempts where they have them in doc/attempts.
 
-- The DAC covers the top of the light range with too little margin at slow_hot, -0.42 uA at mean
-  less 3 sigma in CI. The input-referred offset sigma is about 2.5 uA at typ and slow_hot
-  against the plan's 2.0 uA (Input-referred offset, section Record). The row is recorded as out
-  of reach in the sign-off configuration.
-- One DAC step at the output reaches 7.23 mV with mismatch at fast_cold and 1.32 V in CI, against
-  the project's 6.5 mV. Nominal steps stay within 4.6 to 5.9 mV. The row is recorded as out of
-  reach.
+- The DAC covers the top of the light range with too little margin at the slow corners,
+  -0.87 uA (slow_hot) at mean less 3 sigma of 30 samples in CI. The input-referred offset sigma is about
+  2.5 to 2.7 uA at typ and slow_hot against the plan's 1.8 uA (Input-referred offset, section
+  Record). The row is recorded as out of reach in the sign-off configuration.
+- The bottom of the light range, met before, misses by 0.62 uA (fast_cold) in CI. The devices added
+  for the power-down changed every mismatch sample, and the 30-sample statistic moves by about
+  1 uA between draws; the spread over 300 samples did not grow.
 - A search started while data are received lands 3 steps off at typ and 4 at slow_hot, against
   one step (Mode changes, sections Results and Search during data). Keep the light at its
   average while the search runs, as the specification does. The row is not recorded as out of
   reach, since a search of several microseconds could meet it.
+
+One DAC step at the output, recorded as out of reach before, is met in CI (at most 6.40 mV with
+mismatch at 1.32 V).
 
 A row printed as "not run" has no figure in the run named above the table, because that run left
 it out.
@@ -306,10 +309,10 @@ it out.
 The crossings of the ranges are run once, outside CI, by ``make crossings`` (Crossings of the
 ranges, section Results). Three figures miss there:
 
-- The tails of LA2, LA3 and the buffer sit 17, 9 and 10 mV below V_DS,sat with slow MOS and fast
-  passives at 105 C and 1.08 V.
-- The TIA's transimpedance is 59.97 dBΩ at the same crossing, against 60 dBΩ.
-- One DAC step at the output is 6.55 mV with slow MOS and fast passives at 105 C and 1.32 V,
+- The tails of LA2, the buffer and LA3 sit 17.8, 16.7 and 9.1 mV below V_DS,sat with slow MOS
+  and fast passives at 105 C and 1.08 V.
+- The TIA's transimpedance is 59.95 dBΩ at the same crossing, against 60 dBΩ.
+- One DAC step at the output is 6.64 mV with slow MOS and fast passives at 105 C and 1.32 V,
   without mismatch.
 
 Other limits of what was run:
@@ -330,4 +333,5 @@ Other limits of what was run:
   low end of the sweep, at every corner, and the gain falls by 1.5 to 2.3 dB from there to 1 GHz
   before its roll-off. The row therefore measures this rise towards low frequencies. The only
   local maximum is a bump of 0.3 dB near 1.3 GHz at slow_cold. No bench sweeps below 10 MHz.
-- No bench measures jitter or the horizontal eye, supply rejection, or light above 20 uA pp.
+- No bench measures jitter or the horizontal eye, or light above 20 uA pp. Supply rejection is
+  shown by a 50 mV step during data at each corner's own supply, not over the whole range.

@@ -155,8 +155,9 @@ column names the run that closed a row, or says what is still missing.
        in every stage. The link and trim benches raise EN after the supply ramp and TRIM_EN 1 us
        after EN.
      - The restart row (startup.restart_us at most 1 us, four corners, over the range of supply
-       and temperature). Met: at most 0.22 us (slow_hot at 105 C and
-       1.08 V), first CI run on the final circuit.
+       and temperature). Met: at most 0.14 us (slow_hot at 105 C and
+       1.08 V) in the CI run of 184bd8b, and at most 0.56 us for the chain tails and the TIA and
+       DAC bias (restart_outputs), inside the trim logic's wait of ten clocks.
    * - T4
      - The TIA reaches 1.876 GHz at slow_hot on the schematic and loses about 5 MHz per fF of
        wiring.
@@ -185,14 +186,14 @@ column names the run that closed a row, or says what is still missing.
        former bias current, with a small return mirror. The tail's own V_DS change costs about
        2 mV of eye (Chain tails note).
      - supply_step_eye and supply_step_function, a second pass of the link bench with the step
-       at every corner. STATE_U1
+       at every corner. Met in the CI run of 184bd8b: 215 mV at typ, 205 mV at slow_hot, 159 mV at slow_cold, 178 mV at fast_cold through the step, 0 bit errors, against 175 to 227 mV for the clean pass. The step runs at each corner's own supply only.
    * - U2
      - The tail loops ring with a damping ratio of 0.15 to 0.3, and no bench breaks them.
      - The specification asks every loop's stability to be shown
      - The loops cross over at a few MHz with the return mirror's pole far above. rx_core brings
        each tail gate out, and cells/rx.sp joins it to its bias node.
      - chain_loop_stability (chain_loop, Tian's probe at each tail gate, at least 45 degrees at
-       every corner over the range). STATE_U2
+       every corner over the range). Met in the CI run of 184bd8b: the tail loops keep 85.3 deg or more and the TIA sink amplifier 88.6 deg over the range at every corner.
    * - U3
      - With EN low the receiver still draws 0.9 to 2.1 mA, since the TIA core has no switch.
      - A power-down pin that does not power down
@@ -201,7 +202,7 @@ column names the run that closed a row, or says what is still missing.
        105 C.
      - power_down_current_typ (at most 10 uA at typ), power_down_current (at most 250 uA at every
        corner over the range), power_down_rails and power_down_outputs, all in the startup bench
-       with TRIM_CLK running and 15 uA of light. STATE_U3
+       with TRIM_CLK running and 15 uA of light. Met in the CI run of 184bd8b: 2.9 uA at typ, at most 38.9 uA (fast_cold, 105 C, 1.32 V) over the range, every node inside the rails, the outputs within 0.11 mV of VDD.
    * - V3
      - EN reaches neither the comparator's clock nor the trim logic, so the comparator draws about
        14 uA with EN low, and a search begun before EN falls lands on a dead chain.
@@ -211,10 +212,10 @@ column names the run that closed a row, or says what is still missing.
        when it falls and keeps the last finished code; a result is committed two edges after the
        LSB decision, so EN falling before that edge drops it.
      - The logic bench (EN falling at every half period of a search, TRIM_EN while EN is low and
-       1 to 12 clocks after it rises) and the reset test from an unknown EN. STATE_V3
+       1 to 12 clocks after it rises) and the reset test from an unknown EN. Met in the CI run of 184bd8b: the logic bench and the reset test give 0 failures and 0 unknown outputs. The power-down rows run with TRIM_CLK running and CMP_EN held high.
    * - V4
      - Two more link transients a corner for the step rows take CI past its CPU budget.
      - CI past the 120-minute cut on 2 cores
      - The stepped data are a second pass at the end of the link run, not a second power-up and
        search, and the five tail loops share one chain_loop deck and one operating point.
-     - The CPU minutes of each bench in the README. STATE_V4
+     - The CPU minutes of each bench in the README. The CI run of 184bd8b took 1673 s of wall time and 199 CPU minutes on 8 cores, with the step pass and the loop bench in it.

@@ -110,7 +110,7 @@ Benches
 
 The agreement bench runs the model and then the link's data phase on the whole receiver: the
 PRBS7 stimulus of ``measure.prbs`` at 20 uA peak to peak and 10 uA average, from 5 ns, on
-``cells/rx.sp`` with the link's loads, EN high, TRIM_CLK held low as it is after the search, and
+``cells/rx.sp`` with the link's loads, EN high, TRIM_CLK and CMP_EN held low as after the search, and
 the code pins held at the model's searched code. The transient starts from the operating point
 with a 20 ps step ceiling, and its eye is measured with ``measure.eye`` as in the link bench. It
 thus skips the 2.2 us of power-up and search that the link bench simulates.
