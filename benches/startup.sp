@@ -14,6 +14,8 @@ renable en_source en 1k
 * While EN is low TRIM_CLK runs and CMP_EN is held high, as a search left running would hold it,
 * so that EN alone must rest the comparator. The light is dark until 26 us and then 15 uA, the
 * top of the light range, through the rest of EN low and the restart.
+* The clock drives the pin directly. Through 50 Ohm, the run at typ, 105 C and 1.32 V stopped with
+* the timestep too small as EN rose at 27 us.
 vclock trim_clk 0 pulse(0 {vdd} 25.05u 1n 1n 49n 100n 19)
 rcompare cmp_en vdd 1k
 ilight inp 0 pwl(0 0 26u 0 26.001u 15u)

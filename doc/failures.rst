@@ -283,6 +283,12 @@ Stacked tail halves cost the headroom
    0.25 um gave 15 mV. An EN footer of 800 um under each tail gives the same stack when off and
    drops only 1 to 2 mV when on.
 
+A clock resistor stopped the start-up run
+   With TRIM_CLK fed through 50 Ohm, as the other benches feed it, the startup bench at typ,
+   105 C and 1.32 V stopped with the timestep too small just after EN rose at 27 us (startup at
+   typ, one of four range points). The clock runs only while EN is low and drives one kit gate,
+   so the bench drives the pin directly, as it did in the CI run of 184bd8b.
+
 Bias, DAC and comparator
 ------------------------
 

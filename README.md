@@ -171,16 +171,17 @@ run, for example after a CI run:
 | TRIM_CODE[5:0] | out | the current code |
 
 The analog top level `cells/rx.sp` carries the trim logic's pins as CODE5 to CODE0 and CMP_EN
-(from the logic) and CMP (to the logic). In the link, trim and modes benches `rtl/trim_sar.sv` runs in
-Icarus through ngspice's d_cosim, and its code reaches the DAC switches through kit standard
-cells.
+(from the logic) and CMP (to the logic). In the link, trim and modes benches `rtl/trim_sar.sv`
+runs in Icarus through ngspice's d_cosim, and its code reaches the DAC switches through kit
+standard cells.
 
 ## Power-up and trim sequence
 
 1. The supply comes up with EN low and RST_N low, which holds code 0.
-2. EN and RST_N rise. Every core and tail restarts within 1 us of EN over the whole range, the
-   bias core within 0.14 us (restart row) and the chain tails with the TIA and DAC bias within
-   0.56 us (slow_hot, 105 C, 1.08 V) (restart_outputs row), and the DAC settles within 0.65 us at slow_hot.
+2. EN and RST_N rise. Every core and tail restarts within 1 us of EN over the whole range: the
+   bias core within 0.14 us (restart row), the chain tails with the TIA and DAC bias within
+   0.56 us at slow_hot, 105 C and 1.08 V (restart_outputs row). The DAC settles within 0.65 us at
+   slow_hot.
 3. With the light held at its average, TRIM_EN rises at least 1 us after EN. The logic samples
    TRIM_EN into one register on a rising edge of TRIM_CLK and sets the MSB trial one edge later,
    on the second edge after TRIM_EN rises. It takes TRIM_EN only once EN has passed its
@@ -221,9 +222,9 @@ read with 15 uA of light, when INP rests about 40 mV below VDD.
 
 | Loop | Broken at | Bench and row | Result |
 |---|---|---|---|
-| TIA shunt feedback, differential and common mode | FBP and FBN, Tian's probe | tia_loop, tia_stability | 76.8 deg or more |
+| TIA shunt feedback, differential and common mode | FBP and FBN, Tian's probe | tia_loop, tia_stability | 76.8 deg or more at the four corners |
 | Tail loops of the offset stage, LA1, LA2, LA3 and the buffer | each tail gate, Tian's probe (rx_core brings the gates out) | chain_loop, chain_loop_stability | 85.3 deg or more over the range |
-| Bias core (beta multiplier), positive feedback with start-up | not broken; start-up and restart shown | startup, restart | 0.14 us |
+| Bias core (beta multiplier), positive feedback with start-up | not broken; start-up and restart shown | startup, restart | restart within 0.14 us |
 | TIA sink amplifier in the bias cell, which holds the sink's drain at SHIFT | the cascode's gate, Tian's probe (rx_core brings it out) | chain_loop, chain_loop_stability | 88.6 deg or more over the range |
 
 The negcap pair is cross-coupled but has no DC loop gain; tia_loop breaks the TIA with it in
@@ -233,9 +234,10 @@ place. The comparator's latch regenerates on purpose and is shown by comparator_
 
 The SerDes shares the supply, so the link bench ends with a second pass of 254 bits during which
 the supply steps by 50 mV with 1 ns edges, inward from the corner's own supply, and returns 35 ns
-later. The eye through the step is 215 mV at typ, 205 mV at slow_hot, 159 mV at slow_cold, 178 mV at fast_cold (limit 140 mV) with 0 bit errors at the four
-corners, against 175 to 227 mV for the clean pass. The tails hold their current through the step
-because their gates stay still, which the chain's tail note (`doc/tails.rst`) explains.
+later. The eye through the step is 215 mV at typ, 205 mV at slow_hot, 159 mV at slow_cold and
+178 mV at fast_cold (limit 140 mV), with 0 bit errors at the four corners, against 175 to 227 mV
+for the clean pass. The tails hold their current through the step because their gates stay
+still, which the chain's tail note (`doc/tails.rst`) explains.
 
 ## Trim logic
 
