@@ -143,8 +143,12 @@ folders' times, the benches took these minutes of it:
 | tia_loop | 4 | 0.7 |
 | comparator_dev, logic, noise | 18 | 0.5 |
 
-A machine with 2 cores would take about 100 minutes for the same work, inside the 120-minute
-limit of a CI run. `make crossings` runs the block benches once at the crossings of the ranges,
+A second clean-clone run, on 102f126, which differs from 184bd8b only in documents, comments and
+the pending list, gave the same verdicts in 1774 s and 210 CPU minutes (trim 83, coverage 26,
+link 19, chain_loop 16 minutes). The same benches therefore take about 200 CPU minutes, give or
+take 5 % between runs on this machine, which is at the aim of 200 and not under it
+(`signoff/pending`). A machine with 2 cores would take 100 to 105 minutes for the same work,
+inside the 120-minute limit of a CI run. `make crossings` runs the block benches once at the crossings of the ranges,
 outside CI, and writes `doc/crossings_table.rst` (see `doc/crossings.rst`).
 
 The datasheet, `doc/datasheet.rst`, takes its tables and figures from one sign-off run folder.
