@@ -152,7 +152,9 @@ range also run at 1.08 and 1.32 V and at -40 and 105 C at each corner.
 Enable and trim sequence
 ------------------------
 
-The DAC code must be found once after power-up, with the light held at its average:
+The DAC code is found after power-up with the light held at its average, and found again in the
+same way after the temperature or the supply has moved. A code held while the temperature moves
+over the range does not keep the output offset within the specification's 10 mV.
 
 #. The supply comes up with EN low and RST_N low, which holds code 0.
 #. EN and RST_N rise. Every core and tail restarts within 1 us of EN, which the restart row
@@ -300,8 +302,8 @@ sign-off configuration, with the records of three attempts where they have them 
   average while the search runs, as the specification does. The row is not recorded as out of
   reach, since a search of several microseconds could meet it.
 
-One DAC step at the output, recorded as out of reach before, is met in CI (at most 6.40 mV with
-mismatch at 1.32 V).
+One DAC step at the output meets the project's 6.5 mV on the CI run's 10 mismatch samples and
+fails it on other draws of samples (design review, T2).
 
 A row printed as "not run" has no figure in the run named above the table, because that run left
 it out.

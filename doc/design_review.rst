@@ -146,7 +146,8 @@ column names the run that closed a row, or says what is still missing.
        (dac_step, 10 samples, four corners, 1.32 V). Open: dac_largest_step holds at 1.20 steps or
        less (3 sigma, first CI run on the final circuit), but dac_step_at_output reaches
        7.23 mV at fast_cold with 1.32 V in one of the two samples that draw a 1.3-step
-       transition.
+       transition. The CI run of 184bd8b reads at most 6.40 mV on its 10 samples, a figure
+       of that draw only, so the row stays open.
    * - T3
      - When EN rises on a live supply, the chain's bias core takes 5.56 us to restart at
        slow_cold.

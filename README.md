@@ -194,7 +194,8 @@ standard cells.
 4. Each rising edge of TRIM_CLK sets one trial bit, the comparator decides on the falling edge,
    and the sixth edge after the MSB trial decides the LSB. Two edges later, eight edges after the
    MSB trial, the code becomes the finished one and TRIM_DONE rises. The code is held until the
-   next TRIM_EN edge or RST_N.
+   next TRIM_EN edge or RST_N. A held code keeps the offset after trim only at the temperature
+   and supply of its search, so TRIM_EN runs the search again after either moves.
 
 With TRIM_EN high before edge e + 11, the search starts at edge e + 12, 1.2 to 1.3 us after EN
 at 10 MHz, and TRIM_DONE rises at edge e + 20, 2.0 to 2.1 us after EN. A later TRIM_EN starts
